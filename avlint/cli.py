@@ -1,0 +1,48 @@
+"""avlint command line.
+
+    avlint template --measure [--write]     measure the template from the kit
+    avlint build CELL ...|all               generate layout, GDS (Magic, batch)
+    avlint drc CELL ...|all                 Magic drc(full) + KLayout deck, taps and arrays
+    avlint lvs CELL ...|all                 Magic extraction + netgen against the hand CDL
+    avlint sim CELL ...|all                 post-extraction ngspice at tt and ss
+    avlint check [CELL|DIR ...] [--json FILE] [--kit CELL ...]
+
+Exit codes: 0 clean, 1 any violation or failed step, 2 bad input.
+Each subcommand lives in its own module; this file only dispatches.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+
+from .model import BadInput
+
+# subcommand -> (module, help)
+COMMANDS = {
+    "template": ("avlint.template", "measure the row template from the kit's hd cells"),
+    "build": ("avlint.flow", "generate cells: .mag and GDS under build/<cell>/"),
+    "drc": ("avlint.flow", "Magic and KLayout DRC between taps and in abutment arrays"),
+    "lvs": ("avlint.flow", "netgen LVS of the extracted layout against the hand CDL"),
+    "sim": ("avlint.flow", "post-extraction conversion check at tt and ss"),
+    "check": ("avlint.checker", "static checks of .mag/GDS, LEF, Verilog, Liberty"),
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="avlint", description=__doc__.split("\n")[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name, (mod, helptext) in COMMANDS.items():
+        p = sub.add_parser(name, help=helptext)
+        importlib.import_module(mod).add_arguments(p, name)
+    args = ap.parse_args(argv)
+    mod = importlib.import_module(COMMANDS[args.cmd][0])
+    try:
+        return int(mod.run(args) or 0)
+    except BadInput as e:
+        print(f"avlint: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

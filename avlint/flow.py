@@ -1,0 +1,213 @@
+"""Build and verify our cells: generate, DRC (Magic + KLayout), LVS, post-extraction sim.
+
+    avlint build CELL ...|all      build/<cell>/<cell>.mag and build/<cell>/<cell>.gds
+    avlint drc   CELL ...|all      0 errors wanted between taps and in the abutment array
+    avlint lvs   CELL ...|all      netgen match against cells/<cell>/<cell>.cdl
+    avlint sim   CELL ...|all      conversion / function after RC extraction at tt and ss
+
+Every step prints one progress line per cell and writes build/<cell>/<N>_<step>.json.
+"""
+from __future__ import annotations
+
+import importlib.util
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from . import CELLS, BUILD
+from .model import BadInput, kit_dir
+from .tools import magic, klayout, netgen
+from layout.geom import Cell, Inst, write_mag, atomic_write
+
+STEPS = {"build": 1, "drc": 2, "lvs": 3, "sim": 4}
+
+
+def all_cells() -> list[str]:
+    return sorted(p.parent.name for p in CELLS.glob("*/gen.py"))
+
+
+def resolve(names: list[str]) -> list[str]:
+    if not names or names == ["all"]:
+        return all_cells()
+    known = set(all_cells())
+    for n in names:
+        if n not in known:
+            raise BadInput(CELLS / n / "gen.py", f"no generator for cell {n!r} (known: {', '.join(sorted(known))})")
+    return names
+
+
+def load_generator(cell: str):
+    path = CELLS / cell / "gen.py"
+    if not path.exists():
+        raise BadInput(path, "generator not found")
+    spec = importlib.util.spec_from_file_location(f"gen_{cell}", path)
+    mod = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(mod)
+    except SyntaxError as e:
+        raise BadInput(path, f"generator does not parse: {e}")
+    if not hasattr(mod, "build"):
+        raise BadInput(path, "generator has no build() function")
+    return mod
+
+
+def builddir(cell: str) -> Path:
+    return BUILD / cell
+
+
+def save_step(cell: str, step: str, data: dict) -> None:
+    atomic_write(builddir(cell) / f"{STEPS[step]}_{step}.json", json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+# ---------------------------------------------------------------------------
+def build(cell: str) -> dict:
+    mod = load_generator(cell)
+    c: Cell = mod.build()
+    if c.name != cell:
+        raise BadInput(CELLS / cell / "gen.py", f"build() returned cell {c.name!r}, expected {cell!r}")
+    d = builddir(cell)
+    d.mkdir(parents=True, exist_ok=True)
+    for stale in d.glob("*.ext"):
+        stale.unlink()
+    write_mag(c, d)
+    magic.write_gds(d, cell)
+    res = {"cell": cell, "width_um": c.width / 200, "sites": c.width // 92, "height_um": c.height / 200}
+    save_step(cell, "build", res)
+    return res
+
+
+def kit_width(name: str) -> int:
+    path = kit_dir() / "mag" / f"{name}.mag"
+    m = re.search(r"FIXED_BBOX 0 0 (\d+) (\d+)", path.read_text())
+    if not m:
+        raise BadInput(path, "no FIXED_BBOX")
+    return int(m[1])
+
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+INV = "sky130_fd_sc_hd__inv_1"
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+H = 544
+
+
+def arrays(cell: str, width: int) -> dict[str, Path]:
+    """Write the two DRC contexts as .mag next to the cell:
+    <cell>_taps: tap | cell | tap
+    <cell>_array: row 1  tap cell cell(FN) inv_1 cell dfxtp_1 cell tap
+                  row 2  the same row flipped (FS), sharing the VPWR rail."""
+    d = builddir(cell)
+    out = {}
+    tw = kit_width(TAP)
+    taps = Cell(f"{cell}_taps")
+    taps.insts = [Inst(TAP, "tap0", 0, 0, "N", tw, H), Inst(cell, "dut", tw, 0, "N", width, H),
+                  Inst(TAP, "tap1", tw + width, 0, "N", tw, H)]
+    write_mag(taps, d)
+    out["taps"] = d / f"{taps.name}.mag"
+
+    row = [(TAP, tw, "N"), (cell, width, "N"), (cell, width, "FN"), (INV, kit_width(INV), "N"),
+           (cell, width, "N"), (DFF, kit_width(DFF), "N"), (cell, width, "FN"), (TAP, tw, "N")]
+    arr = Cell(f"{cell}_array")
+    for r, (yoff, flip) in enumerate(((0, False), (H, True))):
+        x = 0
+        for i, (name, w, o) in enumerate(row):
+            if flip:
+                o = {"N": "FS", "FN": "S"}[o]
+            arr.insts.append(Inst(name, f"r{r}_{i}", x, yoff, o, w, H))
+            x += w
+    write_mag(arr, d)
+    out["array"] = d / f"{arr.name}.mag"
+    return out
+
+
+def drc(cell: str) -> dict:
+    d = builddir(cell)
+    gds = d / f"{cell}.gds"
+    if not gds.exists():
+        raise BadInput(gds, "GDS not found (run `make cells` first)")
+    width = json.loads((d / "1_build.json").read_text())["width_um"] * 200
+    ctx = arrays(cell, int(round(width)))
+    res = {"cell": cell}
+    for key, mag in ctx.items():
+        top = mag.stem
+        m = magic.drc_full(d, top)
+        magic.write_gds(d, top)
+        k = klayout.drc(d / f"{top}.gds", top, d / f"{top}.lyrdb")
+        res[key] = {"magic": m, "klayout": k}
+    res["ok"] = all(res[k]["magic"]["count"] == 0 and res[k]["klayout"]["count"] == 0 for k in ctx)
+    save_step(cell, "drc", res)
+    return res
+
+
+def lvs(cell: str) -> dict:
+    d = builddir(cell)
+    cdl = CELLS / cell / f"{cell}.cdl"
+    if not cdl.exists():
+        raise BadInput(cdl, "hand CDL not found")
+    check_cdl(cdl, cell)
+    sp = magic.extract_lvs(d, cell)
+    r = netgen.lvs(sp, cell, cdl, cell, d / "lvs.rpt")
+    r["cell"] = cell
+    save_step(cell, "lvs", r)
+    return r
+
+
+def check_cdl(cdl: Path, cell: str) -> None:
+    text = cdl.read_text()
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
+        raise BadInput(cdl, f"no .subckt {cell}")
+    if ".PININFO" not in text:
+        raise BadInput(cdl, "no *.PININFO line")
+    if not re.search(r"^\.ends", text, re.M | re.I):
+        raise BadInput(cdl, "no .ends")
+
+
+# ---------------------------------------------------------------------------
+def add_arguments(p, name: str) -> None:
+    p.add_argument("cells", nargs="*", help="cell names, or all (default)")
+
+
+def run(args) -> int:
+    step = args.cmd
+    cells = resolve(args.cells)
+    bad = 0
+    t00 = time.time()
+    for i, cell in enumerate(cells, 1):
+        t0 = time.time()
+        try:
+            r = globals()[step](cell) if step != "sim" else _sim(cell)
+        except magic.ToolError as e:
+            print(f"[{i}/{len(cells)}] {cell}: {step} FAILED: {e}", flush=True)
+            bad += 1
+            continue
+        ok, summary = summarize(step, r)
+        bad += not ok
+        print(f"[{i}/{len(cells)}] {cell}: {step} {'ok' if ok else 'FAIL'}  {summary}  ({time.time() - t0:.1f} s)",
+              flush=True)
+    print(f"{step}: {len(cells) - bad}/{len(cells)} cells ok in {time.time() - t00:.1f} s")
+    return 1 if bad else 0
+
+
+def _sim(cell: str) -> dict:
+    from . import sim
+    return sim.run_cell(cell)
+
+
+def summarize(step: str, r: dict) -> tuple[bool, str]:
+    if step == "build":
+        return True, f"{r['sites']} sites ({r['width_um']:.2f} x {r['height_um']:.2f} um)"
+    if step == "drc":
+        parts = []
+        for k in ("taps", "array"):
+            parts.append(f"{k}: magic {r[k]['magic']['count']} klayout {r[k]['klayout']['count']}")
+            for why, n in list(r[k]["magic"]["by_rule"].items())[:4]:
+                parts.append(f"  magic {n} x {why}")
+            for why, n in list(r[k]["klayout"]["by_rule"].items())[:4]:
+                parts.append(f"  klayout {n} x {why}")
+        return r["ok"], "; ".join(parts)
+    if step == "lvs":
+        return r["match"], "match" if r["match"] else "; ".join(r["problems"])
+    if step == "sim":
+        return r["ok"], r.get("summary", "")
+    return True, ""

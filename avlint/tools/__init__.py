@@ -1,0 +1,1 @@
+"""Drivers of external programs, one module each."""

@@ -1,0 +1,46 @@
+"""Driver of the kit's KLayout DRC deck sky130A_mr.drc.
+
+The deck checks nothing unless its rule groups are switched on: we always pass
+feol, beol and offgrid.  The result is judged by counting the <item> entries of
+the report database, never by KLayout's exit code.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from ..model import pdk_root
+from .magic import ToolError
+
+
+def deck() -> Path:
+    return pdk_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+
+
+def drc(gds: Path, top: str, report: Path, threads: int = 2, timeout: int = 900) -> dict:
+    if not shutil.which("klayout"):
+        raise ToolError("klayout not found on PATH")
+    report = Path(report)
+    if report.exists():
+        report.unlink()
+    cmd = ["klayout", "-b", "-r", str(deck()), "-rd", f"input={gds}", "-rd", f"topcell={top}",
+           "-rd", f"report={report}", "-rd", "feol=true", "-rd", "beol=true",
+           "-rd", "offgrid=true", "-rd", f"thr={threads}"]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
+    report.with_suffix(".log").write_text(p.stdout + p.stderr)
+    if not report.exists():
+        raise ToolError(f"KLayout DRC wrote no report for {gds}: {p.stderr[-800:]}")
+    return count_items(report)
+
+
+def count_items(lyrdb: Path) -> dict:
+    root = ET.parse(lyrdb).getroot()
+    by = Counter()
+    items = root.find("items")
+    for it in (items if items is not None else []):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        by[cat] += 1
+    return {"count": sum(by.values()), "by_rule": dict(sorted(by.items()))}

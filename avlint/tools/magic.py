@@ -1,0 +1,134 @@
+"""Thin driver of Magic in batch (sky130A tech).
+
+Every function writes a Tcl script into the run folder, runs
+`magic -dnull -noconsole -rcfile sky130A.magicrc script.tcl` there, keeps the log
+next to it and reads results back from files the script wrote.  A Tcl error ends a
+Magic script silently, so each script writes a marker file as its last act and
+the driver fails when the marker is missing.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ..model import pdk_root, BadInput
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+def rcfile() -> Path:
+    return pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def run_tcl(workdir: Path, name: str, body: str, timeout: int = 600) -> str:
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    marker = workdir / f".{name}.done"
+    if marker.exists():
+        marker.unlink()
+    script = workdir / f"{name}.tcl"
+    script.write_text(body + f'\nset _f [open "{marker.name}" w]; puts $_f ok; close $_f\nquit -noprompt\n')
+    if not shutil.which("magic"):
+        raise ToolError("magic not found on PATH")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name],
+                       cwd=workdir, capture_output=True, text=True, timeout=timeout,
+                       env={**os.environ, "PDK_ROOT": str(pdk_root().parent)})
+    log = p.stdout + p.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if not marker.exists():
+        tail = "\n".join(log.splitlines()[-15:])
+        raise ToolError(f"magic script {script} did not finish (see {name}.log):\n{tail}")
+    marker.unlink()
+    return log
+
+
+def write_gds(workdir: Path, cell: str) -> Path:
+    """Load <cell>.mag from workdir and write <cell>.gds from it."""
+    mag = Path(workdir) / f"{cell}.mag"
+    if not mag.exists():
+        raise BadInput(mag, "layout not found (run `make cells` first)")
+    run_tcl(workdir, "gds", f"drc off\nload {cell}\nselect top cell\ngds write {cell}.gds")
+    return Path(workdir) / f"{cell}.gds"
+
+
+_WHY = re.compile(r"^(?P<why>.+?)\s*$")
+
+
+def drc_full(workdir: Path, top: str, *, from_gds: Path | None = None) -> dict:
+    """Magic drc(full) on `top`; returns {"count": n, "by_rule": {why: n}}.
+    Errors are counted box by box from `drc listall why` (drc count undercounts)."""
+    load = f"gds read {from_gds}\nload {top}" if from_gds else f"load {top}"
+    out = f"{top}.drc.txt"
+    body = f"""
+drc off
+{load}
+select top cell
+drc style drc(full)
+drc euclidean on
+drc on
+drc check
+drc catchup
+set res [drc listall why]
+set f [open "{out}" w]
+foreach {{why boxes}} $res {{ puts $f "[llength $boxes]\\t$why\\t[lrange $boxes 0 3]" }}
+close $f
+"""
+    run_tcl(workdir, f"drc_{top}", body)
+    by, boxes = {}, {}
+    for line in (Path(workdir) / out).read_text().splitlines():
+        n, why, where = (line.split("\t") + [""])[:3]
+        by[why] = by.get(why, 0) + int(n)
+        boxes.setdefault(why, where)
+    return {"count": sum(by.values()), "by_rule": by, "first_boxes": boxes}
+
+
+def extract_lvs(workdir: Path, cell: str) -> Path:
+    """Extract <cell> for LVS: writes <cell>.lvs.spice (ext2spice lvs, no parasitics).
+    (`extract path` and `ext2spice -p` wrote nothing here: extract in workdir.)"""
+    body = f"""
+drc off
+load {cell}
+select top cell
+extract all
+ext2spice lvs
+ext2spice -o {cell}.lvs.spice
+"""
+    run_tcl(workdir, "extract_lvs", body)
+    out = Path(workdir) / f"{cell}.lvs.spice"
+    if not out.exists():
+        raise ToolError(f"extraction wrote no {out}")
+    return out
+
+
+def extract_rc(workdir: Path, cell: str) -> Path:
+    """RC extraction: writes <cell>.pex.spice with parasitic C (cthresh 0) and R."""
+    body = f"""
+drc off
+load {cell}
+select top cell
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {cell}.pex.spice
+"""
+    run_tcl(workdir, "extract_rc", body)
+    out = Path(workdir) / f"{cell}.pex.spice"
+    if not out.exists():
+        raise ToolError(f"RC extraction wrote no {out}")
+    return out
+
+
+def lef_write(workdir: Path, cell: str) -> Path:
+    run_tcl(workdir, "lef", f"drc off\nload {cell}\nselect top cell\nlef write {cell}.lef -toplayer")
+    return Path(workdir) / f"{cell}.lef"

@@ -1,0 +1,63 @@
+"""Driver of netgen LVS with the kit's sky130A_setup.tcl.
+
+netgen's JSON has no pass flag, and a W or L mismatch still prints "Circuits
+match uniquely": a cell passes only when the circuits match, the pins match, and
+no property error, bad net or bad element is reported.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import subprocess
+from pathlib import Path
+
+from ..model import pdk_root
+from .magic import ToolError
+
+
+def setup() -> Path:
+    return pdk_root() / "libs.tech" / "netgen" / "sky130A_setup.tcl"
+
+
+def lvs(layout_spice: Path, layout_top: str, ref: Path, ref_top: str, report: Path,
+        timeout: int = 600) -> dict:
+    if not shutil.which("netgen"):
+        raise ToolError("netgen not found on PATH")
+    report = Path(report).resolve()
+    layout_spice, ref = Path(layout_spice).resolve(), Path(ref).resolve()
+    js = report.with_suffix(".json")
+    for f in (report, js):
+        if f.exists():
+            f.unlink()
+    cmd = ["netgen", "-batch", "lvs", f"{layout_spice} {layout_top}", f"{ref} {ref_top}",
+           str(setup()), str(report), "-json"]
+    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=report.parent)
+    report.with_suffix(".log").write_text(p.stdout + p.stderr)
+    if not report.exists():
+        raise ToolError(f"netgen wrote no report: {p.stderr[-800:]}")
+    return judge(report.read_text(), js if js.exists() else None)
+
+
+def judge(text: str, js: Path | None) -> dict:
+    """Read a netgen report; return {"match": bool, "problems": [...]}."""
+    problems = []
+    low = text.lower()
+    if "circuits match uniquely" not in low:
+        problems.append("circuits do not match uniquely")
+    for phrase in ("property errors were found", "do not match", "failed pin matching",
+                   "netlists do not match", "mismatch"):
+        if phrase in low:
+            problems.append(f"report says: {phrase}")
+    if js is not None:
+        data = json.loads(js.read_text())
+        for circ in data if isinstance(data, list) else [data]:
+            for key in ("badnets", "badelements", "properties"):
+                v = circ.get(key)
+                if v:
+                    problems.append(f"{key}: {len(v)}")
+            pins = circ.get("pins")
+            if pins and isinstance(pins, list) and len(pins) == 2:
+                a, b = pins
+                if sorted(map(str, a)) != sorted(map(str, b)):
+                    problems.append(f"pins differ: {a} vs {b}")
+    return {"match": not problems, "problems": problems}

@@ -1,0 +1,1 @@
+"""Shared drawing library for avlint cell generators."""

@@ -1,0 +1,46 @@
+"""Shared test helpers.
+
+need_tool / need_module / need_kit skip a test where a tool or the kit is truly absent;
+with CI=true in the environment they fail instead, so CI cannot pass by skipping.
+"""
+from __future__ import annotations
+
+import importlib.util
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+
+def _absent(why: str):
+    if os.environ.get("CI") == "true":
+        pytest.fail(f"{why} (CI=true: a missing tool or kit is a failure)", pytrace=False)
+    pytest.skip(why)
+
+
+def need_tool(name: str) -> str:
+    """Path of executable `name` on PATH; skip (fail under CI) if absent."""
+    path = shutil.which(name)
+    if not path:
+        _absent(f"tool {name!r} not on PATH")
+    return path
+
+
+def need_module(name: str) -> None:
+    """Skip (fail under CI) if Python module `name` (e.g. 'klayout.db') cannot be imported."""
+    try:
+        found = importlib.util.find_spec(name) is not None
+    except ModuleNotFoundError:
+        found = False
+    if not found:
+        _absent(f"Python module {name!r} not installed")
+
+
+def need_kit() -> Path:
+    """$PDK_ROOT/sky130A; skip (fail under CI) if it is absent."""
+    from avlint.model import pdk_root
+    root = pdk_root()
+    if not root.is_dir():
+        _absent(f"kit {root} absent (set PDK_ROOT)")
+    return root
