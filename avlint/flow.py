@@ -20,6 +20,7 @@ from . import CELLS, BUILD
 from .model import BadInput, kit_dir
 from .tools import magic, klayout, netgen
 from layout.geom import Cell, Inst, write_mag, atomic_write
+from layout.draw import finish
 
 STEPS = {"build": 1, "drc": 2, "lvs": 3, "sim": 4}
 
@@ -65,6 +66,7 @@ def save_step(cell: str, step: str, data: dict) -> None:
 def build(cell: str) -> dict:
     mod = load_generator(cell)
     c: Cell = mod.build()
+    finish(c)
     if c.name != cell:
         raise BadInput(CELLS / cell / "gen.py", f"build() returned cell {c.name!r}, expected {cell!r}")
     d = builddir(cell)
@@ -95,7 +97,8 @@ H = 544
 def arrays(cell: str, width: int) -> dict[str, Path]:
     """Write the two DRC contexts as .mag next to the cell:
     <cell>_taps: tap | cell | tap
-    <cell>_array: row 1  tap cell cell(FN) inv_1 cell dfxtp_1 cell tap
+    <cell>_array: row 1  the cell beside itself both ways (N|N, N|FN, FN|N), beside inv_1
+                         and dfxtp_1 on both of its edges, taps between groups
                   row 2  the same row flipped (FS), sharing the VPWR rail."""
     d = builddir(cell)
     out = {}
@@ -106,8 +109,10 @@ def arrays(cell: str, width: int) -> dict[str, Path]:
     write_mag(taps, d)
     out["taps"] = d / f"{taps.name}.mag"
 
-    row = [(TAP, tw, "N"), (cell, width, "N"), (cell, width, "FN"), (INV, kit_width(INV), "N"),
-           (cell, width, "N"), (DFF, kit_width(DFF), "N"), (cell, width, "FN"), (TAP, tw, "N")]
+    t, c, cf = (TAP, tw, "N"), (cell, width, "N"), (cell, width, "FN")
+    # taps close enough for the kit's latch-up rule (at most two cells between taps)
+    row = [t, c, c, t, c, cf, t, cf, c, t, (INV, kit_width(INV), "N"), c, (DFF, kit_width(DFF), "N"),
+           t, (INV, kit_width(INV), "N"), cf, t]
     arr = Cell(f"{cell}_array")
     for r, (yoff, flip) in enumerate(((0, False), (H, True))):
         x = 0

@@ -35,7 +35,7 @@ SITE = "unithd"
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "li1": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "hvtp": (78, 44), "standardc": (81, 4),
+    "hvtp": (78, 44), "standardc": (81, 4), "npc": (95, 20),
 }
 
 
@@ -300,7 +300,7 @@ def measure(files: dict[str, Path] | None = None) -> tuple[dict, list[str]]:
         raise BadInput(files["gds"], f"{REF_CELL}: nwell overhang differs left "
                                      f"{um(left_ext)} right {um(right_ext)}")
     out["nwell_x_ext"] = um(left_ext)
-    for k in ("nsdm", "psdm", "hvtp"):
+    for k in ("nsdm", "psdm", "hvtp", "npc"):
         out[f"{k}_y"] = bbox_y(k)[1]
 
     # poly / diff extremes over every row cell (one row high, standardc from y = 0)

@@ -100,6 +100,22 @@ def frame(cell: Cell, nsites: int, *, lvt_boxes: list[tuple[int, int, int, int]]
     cell.port("VNB", "pwell", (x0, -h, x0 + R.MCON, h), "bidirectional", "ground")
 
 
+def finish(cell: Cell) -> None:
+    """Mask hint for NPC: the kit's full-width band (template npc_y), and for every poly
+    contact outside the band its own NPC (0.1 around the licon) joined to the band, so
+    no NPC gap under 0.27 um (npc.2) forms inside the cell or against a kit neighbour."""
+    m = template()["measured"]
+    lo, hi = du(m["npc_y"][0]), du(m["npc_y"][1])
+    g = du(0.1)
+    boxes = [(0, lo, cell.width, hi)]
+    for r in cell.shapes("pc"):
+        x1, y1, x2, y2 = r.x1 - g, r.y1 - g, r.x2 + g, r.y2 + g
+        if y1 > hi or y2 < lo:
+            y1, y2 = min(y1, hi), max(y2, lo)
+            boxes.append((x1, y1, x2, y2))
+    cell.props["MASKHINTS_NPC"] = " ".join(f"{a} {b} {c} {d}" for a, b, c, d in boxes)
+
+
 # ----------------------------------------------------------------------------
 # transistor chains
 # ----------------------------------------------------------------------------
@@ -109,6 +125,8 @@ class Gate:
     L: float = 0.15
     dev: str | None = None  # device name; default: nfet_01v8 / pfet_01v8_hvt
     net: str = ""           # gate net, for the generator's bookkeeping
+    slot: float = 0.0       # width reserved for the gate (um), to align with a longer
+                            # gate in the other row; the gate sits in the slot's middle
 
 
 @dataclass
@@ -179,10 +197,12 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
             x = x + R.POLY_SP
         if i < len(gates):
             g = gates[i]
-            gl = x + (R.GATE_LICON if node == "c" else 0)
+            sl = x + (R.GATE_LICON if node == "c" else 0)
+            slot = max(du(g.L), du(g.slot))
+            gl = sl + (slot - du(g.L)) // 2
             gr = gl + du(g.L)
             ch.gates.append((gl, gr, Wd(g)))
-            x = gr
+            x = sl + slot
     x1 = x + R.DIFF_ENC  # after the last contact
     ch.x1 = x1
     # paint diffusion per node segment and per gate.  Between gates of unequal

@@ -24,13 +24,18 @@ DRAWING = {
     "diff": [(65, 20)],
     "tap": [(65, 44)],
     "poly": [(66, 20)],
+    "licon": [(66, 44)],
+    "polyres": [(66, 13), (66, 15)],   # poly.res, poly.short: poly resistor markers
     "li1": [(67, 20)],
     "mcon": [(67, 44)],
     "met1": [(68, 20)],
     "via": [(68, 44)],
     "met2": [(69, 20)],
+    "via2": [(69, 44)],
     "met3": [(70, 20)],
+    "via3": [(70, 44)],
     "met4": [(71, 20)],
+    "via4": [(71, 44)],
     "met5": [(72, 20)],
     "nsdm": [(93, 44)],
     "psdm": [(94, 20)],
@@ -39,6 +44,9 @@ DRAWING = {
     "standardc": [(81, 4)],           # areaid.standardc
     "boundary": [(235, 4), (236, 0)],  # prBoundary (the kit's GDS carries 236/0)
 }
+
+# the routing stack, bottom up: conductor, cut, conductor, ...
+STACK = ("poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
 
 # conductor name -> layers whose texts name that conductor's pins (label, pin, drawing)
 LABELS = {
@@ -64,10 +72,15 @@ class Geometry:
                      for i in [layout.get_info(li)]}
         self._regions: dict[str, db.Region] = {}
         self._labels: dict[str, list] | None = None
-        bb = self._bbox_of("boundary") or self._bbox_of("standardc")
+        self._nets: dict[str, dict] = {}
+        # The cell's extent: areaid.standardc, else prBoundary.  The kit's GDS has no
+        # prBoundary in fill/tap cells and a one-row prBoundary in its double-height lsbuf
+        # cells, while areaid.standardc matches the LEF SIZE in every hd cell.
+        self.boundary = self._bbox_of("boundary")      # db.Box or None
+        bb = self._bbox_of("standardc") or self.boundary
         if bb is None:
-            raise BadInput(self.path, f"cell {self.name}: no prBoundary (235/4, 236/0) "
-                                      f"nor areaid.standardc (81/4) to take the cell size from")
+            raise BadInput(self.path, f"cell {self.name}: no areaid.standardc (81/4) "
+                                      f"nor prBoundary (235/4, 236/0) to take the cell size from")
         self.bbox = bb                      # db.Box in nm
         self.width = bb.width() * DBU        # um
         self.height = bb.height() * DBU
@@ -97,7 +110,7 @@ class Geometry:
         return None if r.is_empty() else r.bbox()
 
     def labels(self) -> dict[str, list[tuple[str, db.Point]]]:
-        """conductor -> [(text, point in nm)] of every label on that conductor."""
+        """conductor -> [(text, point in nm)] of every label of this cell on that conductor."""
         if self._labels is None:
             out: dict[str, list] = {}
             for cond, lds in LABELS.items():
@@ -105,14 +118,11 @@ class Geometry:
                     li = self._idx.get(ld)
                     if li is None:
                         continue
-                    it = self.cell.begin_shapes_rec(li)
-                    while not it.at_end():
-                        s = it.shape()
-                        if s.is_text():
-                            t = it.trans() * db.ICplxTrans(s.text.trans)
-                            p = db.Point(round(t.disp.x * self._scale), round(t.disp.y * self._scale))
-                            out.setdefault(cond, []).append((s.text.string, p))
-                        it.next()
+                    # the cell's own labels only: a subcell's pin labels are not its pins
+                    for s in self.cell.shapes(li).each(db.Shapes.STexts):
+                        d = s.text.trans.disp
+                        p = db.Point(round(d.x * self._scale), round(d.y * self._scale))
+                        out.setdefault(cond, []).append((s.text.string, p))
             self._labels = out
         return self._labels
 
@@ -127,11 +137,43 @@ class Geometry:
         marks = db.Region([db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1) for p in pts])
         return self.region(conductor).interacting(marks)
 
+    def net(self, pin: str) -> dict[str, db.Region]:
+        """The conductor shapes electrically joined to the labels `pin`, through the
+        contact stack poly -licon- li1 -mcon- met1 -via- met2 ... met5, and the nwell reached
+        through a tap diff that the net's li1 contacts: {layer: merged Region}."""
+        if pin in self._nets:
+            return self._nets[pin]
+        cur = {l: self.labelled(l, pin) for l in STACK[0::2]}
+        # poly under a resistor marker (the kit's conb_1 ties HI/LO through one) is not a wire
+        conductor = {l: self.region(l) for l in STACK}
+        conductor["poly"] = self.region("poly") - self.region("polyres")
+        changed = True
+        while changed:
+            changed = False
+            for k in range(0, len(STACK) - 2, 2):
+                a, cut, b = STACK[k], STACK[k + 1], STACK[k + 2]
+                for src, dst in ((a, b), (b, a)):
+                    if cur[src].is_empty():
+                        continue
+                    cuts = conductor[cut].interacting(cur[src])
+                    grow = conductor[dst].interacting(cuts) - cur[dst]
+                    if not grow.is_empty():
+                        cur[dst] = (cur[dst] + conductor[dst].interacting(grow)).merged()
+                        changed = True
+        # a well joins the net through a tap diff contacted by the net's li1
+        taps = self.region("tap").interacting(self.region("licon").interacting(cur["li1"]))
+        cur["nwell"] = (self.labelled("nwell", pin) + self.region("nwell").interacting(taps)).merged()
+        self._nets[pin] = cur
+        return cur
+
     def raw_vertices(self):
-        """Yield (layer/datatype, x_um, y_um) of every polygon vertex, in the source unit."""
+        """Yield (layer/datatype, x_um, y_um) of every vertex of mask data (not labels nor
+        pin markers), in the source unit."""
         dbu = self.layout.dbu
         for li in self.layout.layer_indexes():
             info = self.layout.get_info(li)
+            if not is_mask(info.layer, info.datatype):
+                continue
             it = self.cell.begin_shapes_rec(li)
             while not it.at_end():
                 s = it.shape()
@@ -157,6 +199,11 @@ def read_layout(path: str, mtime: float = 0.0) -> db.Layout:
     except RuntimeError as e:
         raise BadInput(p, f"not a readable GDS file: {e}")
     return ly
+
+
+# layers that are not mask data: labels, pin markers, the cell-name text
+def is_mask(layer: int, datatype: int) -> bool:
+    return datatype not in (5, 16) and (layer, datatype) not in {(64, 59), (122, 16), (83, 44)}
 
 
 def geometry(path: Path, cell: str) -> Geometry:

@@ -1,0 +1,144 @@
+"""The two-stage single-supply up-converter (avls_ss_*, avls_sslvt_*), one generator.
+
+Circuit (X = A, A at a reduced swing, VPWR = 1.8 V):
+
+    MD   nfet, diode from VPWR: VV = VPWR - Vgs(MD), the supply of stage one
+    MN1a/MN1b (A)  input nfets, two fingers (nfet_01v8, or nfet_01v8_lvt for sslvt)
+    MP1  (A)  hvt pull-up of n1 from VV          stage one: n1 = not A, swing 0..VV
+    MP2/MN2 (n1)  inverter on VV: n2 = A, 0..VV
+    MNA (n1) MNB (n2) with MPA/MPB cross-coupled, L = 1.0: the second stage
+    MPO/MNO (q)  output inverter, scaled by the drive strength
+
+Columns, left to right (n row below, p row above):
+
+    MD: VPWR | VPWR | VV     stage 1: VGND A n1 A VGND n1 n2     DCVS: p n1|q VGND n2|p q   out: VGND q X ...
+                                               n1 A VV   n1 n2          p    VPWR       q        VPWR q X
+
+met1 (y): B 0.83 n2;  C 1.165 n1, q;  D 1.745 q;  E 2.21 VV, p.
+"""
+from __future__ import annotations
+
+from layout.geom import Cell, du
+from layout.draw import (frame, chain, Gate, pcon, pin, vstrip, hstrip, join_gates, mcon, m1,
+                         track_x, SITE)
+from layout import rules as R
+
+Y_B, Y_C, Y_D, Y_E = du(0.83), du(1.165), du(1.745), du(2.21)
+Y_S1 = du(1.24)       # stage-one poly contacts (vertical pads)
+H = R.LI_W // 2
+
+
+def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1) -> Cell:
+    c = Cell(name)
+    lvt: list = []
+    # --- MD at the left edge: VPWR | MD | VV --------------------------------------
+    x0 = du(0.195)  # keeps the MD poly contact's npc 0.135 inside the cell edge (npc.2)
+    md = chain(c, "n", x0, ["c", Gate(0.42, net="VPWR"), "c"])
+    x_vpwr, x_vv_md = md.c(0), md.c(1)
+    vstrip(c, x_vpwr, md.contacts[0][1], du(2.72))                     # drain to the VPWR rail
+    pcon(c, x_vpwr, Y_S1)                                                # gate on the drain strip
+    c.add("poly", x_vpwr, Y_S1 - R.POLY_W // 2, md.gates[0][1], Y_S1 + R.POLY_W // 2)
+    c.add("poly", md.gates[0][0], md.edge(0), md.gates[0][1], Y_S1 + R.POLY_W // 2)
+    # --- stage one + inverter 2 ------------------------------------------------------
+    # the A contact sits over the first VGND contact, on an li1 track
+    s1x0 = md.x1 + R.DIFF_SP
+    xa = track_x((s1x0 + R.DIFF_ENC + H - du(0.23) + SITE - 1) // SITE)
+    s1x0 = xa - R.DIFF_ENC - H
+    wide = ("c", du(0.32))
+    g_in = lambda: Gate(0.65, dev=input_dev, net="A")
+    n = chain(c, "n", s1x0, ["c", g_in(), "c", g_in(), wide, Gate(0.42, net="n1"), "c"], lvt_hint=lvt)
+    p = chain(c, "p", n.c(1) - R.DIFF_ENC - H,
+              ["c", Gate(0.42, net="A"), wide, Gate(0.42, net="n1"), "c"])
+    join_gates(c, n, 1, p, 0)
+    join_gates(c, n, 2, p, 1)
+    # A: poly contact over the VGND contact, poly along the middle to both A gates
+    pad_a = pcon(c, xa, Y_S1)
+    c.add("poly", xa, Y_S1 - R.POLY_W // 2, n.gates[1][1], Y_S1 + R.POLY_W // 2)
+    c.add("poly", n.gates[0][0], n.edge(0), n.gates[0][1], Y_S1 + R.POLY_W // 2)
+    vstrip(c, n.c(0), 0, n.contacts[0][2])                               # VGND
+    vstrip(c, n.c(2), 0, n.contacts[2][2])                               # VGND
+    x_n1, x_n2 = n.c(1), n.c(3)
+    vstrip(c, x_n1, n.contacts[1][1], p.contacts[0][2])                  # n1
+    vstrip(c, x_n2, n.contacts[3][1], p.contacts[2][2])                  # n2
+    xg = n.gates[2][0] - H + du(0.02)                                    # n1 to inverter 2
+    pcon(c, xg, Y_S1)
+    c.add("poly", xg, Y_S1 - R.POLY_W // 2, n.gates[2][1], Y_S1 + R.POLY_W // 2)
+    hstrip(c, Y_S1, x_n1, xg)
+    x_vv = p.c(1)
+    # VV: MD's source up on met1, along E to the stage-one VV contact
+    mcon(c, x_vv_md, du(0.51))
+    m1(c, (x_vv_md, du(0.51)), (x_vv_md, Y_E), (x_vv, Y_E))
+    mcon(c, x_vv, Y_E)
+    # --- second stage: DCVS with long cross-coupled pfets --------------------------
+    s2x0 = n.x1 + R.DIFF_SP
+    slot = 1.0
+    dn = chain(c, "n", s2x0, ["c", Gate(0.65, net="n1", slot=slot), "c",
+                              Gate(0.65, net="n2", slot=slot), "c"])
+    dp = chain(c, "p", s2x0, ["c", Gate(0.42, 1.0, net="q"), "c", Gate(0.42, 1.0, net="p"), "c"])
+    x_p, x_q = dn.c(0), dn.c(2)
+    vstrip(c, x_p, dn.contacts[0][1], dp.contacts[0][2])                 # p
+    vstrip(c, x_q, dn.contacts[2][1], dp.contacts[2][2])                 # q
+    vstrip(c, dn.c(1), 0, dn.contacts[1][2])                             # VGND
+    vstrip(c, dp.c(1), dp.contacts[1][1], du(2.72))                      # VPWR
+    # n-level contacts of MNA (n1) and MNB (n2), p-level contacts of MPA (q), MPB (p)
+    for i, chn in ((0, dn), (1, dn)):
+        xg_ = chn.g(i)
+        pcon(c, xg_, Y_C, vert=False)
+        c.add("poly", chn.gates[i][0], chn.edge(i), chn.gates[i][1], Y_C)
+    for i in (0, 1):
+        xg_ = dp.g(i)
+        pcon(c, xg_, Y_D, vert=False)
+        c.add("poly", dp.gates[i][0], Y_D, dp.gates[i][1], dp.edge(i))
+    x_mna, x_mnb, x_mpa, x_mpb = dn.g(0), dn.g(1), dp.g(0), dp.g(1)
+    # n1 on C: from the n1 strip to MNA
+    mcon(c, x_n1, Y_C)
+    mcon(c, x_mna, Y_C)
+    m1(c, (x_n1, Y_C), (x_mna, Y_C))
+    # n2 on B: from the n2 strip to MNB, up to C
+    c.add("locali", x_n2 - H, Y_B - H, x_n2 + H, Y_B + H)
+    mcon(c, x_n2, Y_B)
+    m1(c, (x_n2, Y_B), (x_mnb, Y_B), (x_mnb, Y_C))
+    mcon(c, x_mnb, Y_C)
+    # p on E: from the p strip to an li1 stub above MPB's contact
+    vstrip(c, x_mpb, Y_D, Y_E + H)
+    mcon(c, x_p, Y_E)
+    mcon(c, x_mpb, Y_E)
+    m1(c, (x_p, Y_E), (x_mpb, Y_E))
+    # q on D: from the q strip to MPA
+    mcon(c, x_q, Y_D)
+    mcon(c, x_mpa, Y_D)
+    m1(c, (x_q, Y_D), (x_mpa, Y_D))
+    # --- output inverter, `drive` fingers ---------------------------------------------
+    ox0 = dn.x1 + R.DIFF_SP
+    seq_n, seq_p = ["c"], ["c"]
+    for k in range(drive):
+        seq_n += [Gate(0.65, net="q"), "c"]
+        seq_p += [Gate(1.0, net="q"), "c"]
+    on = chain(c, "n", ox0, seq_n)
+    op = chain(c, "p", ox0, seq_p)
+    for k in range(drive):
+        join_gates(c, on, k, op, k)
+    # q on C from the q strip to a contact left of the first output gate (over the
+    # VGND column, free in the middle of the row); poly ties the fingers together
+    x_oq = on.c(0)
+    pcon(c, x_oq, Y_C, vert=False)
+    c.add("poly", x_oq, Y_C - R.POLY_W // 2, on.gates[-1][1], Y_C + R.POLY_W // 2)
+    mcon(c, x_q, Y_C)
+    mcon(c, x_oq, Y_C)
+    m1(c, (x_q, Y_C), (x_oq, Y_C))
+    xs_x = []
+    for k in range(drive + 1):
+        if k % 2 == 0:
+            vstrip(c, on.c(k), 0, on.contacts[k][2])
+            vstrip(c, op.c(k), op.contacts[k][1], du(2.72))
+        else:
+            xs_x.append(on.c(k))
+            vstrip(c, on.c(k), on.contacts[k][1], op.contacts[k][2])
+    if len(xs_x) > 1:  # output fingers joined on li1 across the middle of the row
+        hstrip(c, Y_C, xs_x[0], xs_x[-1])
+    width = ((on.x1 + du(0.135)) + SITE - 1) // SITE
+    frame(c, width)
+    pin(c, "A", pad_a, "input")
+    xx = xs_x[0]
+    pin(c, "X", (xx - H, on.contacts[1][1], xx + H, op.contacts[1][2]), "output")
+    return c
