@@ -1,0 +1,55 @@
+"""Driver of ngspice in batch.
+
+One process per corner loads the models once and runs every bench of that corner:
+the benches are independent sub-circuits of one deck, each with its own supply
+source, simulated by one transient.  Results come back through `meas` lines.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ..model import pdk_root, BadInput
+from .magic import ToolError
+
+_MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+_FAIL = re.compile(r"^(\w+)\s*=\s*failed|meas\w*\s+(\w+).*failed", re.M | re.I)
+
+
+def models() -> Path:
+    return pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def kit_subckt(name: str) -> str:
+    """The kit's SPICE netlist of one hd cell, read where it lies."""
+    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    text = path.read_text()
+    m = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BadInput(path, f"no .subckt {name}")
+    return m.group(0) + "\n"
+
+
+def run(deck: str, workdir: Path, name: str, timeout: int = 1800) -> dict[str, float]:
+    """Run a deck; return every `meas` result (name -> value; failed measures absent)."""
+    if not shutil.which("ngspice"):
+        raise ToolError("ngspice not found on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    init = pdk_root() / "libs.tech" / "combined" / "spinit"
+    if init.exists():
+        shutil.copyfile(init, workdir / ".spiceinit")
+    sp = workdir / f"{name}.spice"
+    sp.write_text(deck)
+    p = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, capture_output=True, text=True,
+                       timeout=timeout)
+    log = p.stdout + p.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if p.returncode != 0 and "meas" not in log:
+        raise ToolError(f"ngspice failed on {sp}: {log[-1000:]}")
+    if re.search(r"^Error|error: no such|Could not find", log, re.M):
+        err = [l for l in log.splitlines() if "rror" in l][:5]
+        raise ToolError(f"ngspice errors in {sp}: {err}")
+    return {k.lower(): float(v) for k, v in _MEAS.findall(log)}
