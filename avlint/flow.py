@@ -54,29 +54,40 @@ def load_generator(cell: str):
     return mod
 
 
-def builddir(cell: str) -> Path:
-    return BUILD / cell
+def builddir(cell: str, d: Path | None = None) -> Path:
+    return Path(d) if d is not None else BUILD / cell
 
 
-def save_step(cell: str, step: str, data: dict) -> None:
-    atomic_write(builddir(cell) / f"{STEPS[step]}_{step}.json", json.dumps(data, indent=1, sort_keys=True) + "\n")
+def save_step(cell: str, step: str, data: dict, d: Path | None = None) -> None:
+    atomic_write(builddir(cell, d) / f"{STEPS[step]}_{step}.json",
+                 json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
 # ---------------------------------------------------------------------------
-def build(cell: str) -> dict:
+def generate(cell: str) -> Cell:
+    """Run the cell's generator: the layout as a geom.Cell, not yet written."""
     mod = load_generator(cell)
     c: Cell = mod.build()
     finish(c)
     if c.name != cell:
         raise BadInput(CELLS / cell / "gen.py", f"build() returned cell {c.name!r}, expected {cell!r}")
-    d = builddir(cell)
+    return c
+
+
+def build(cell: str, d: Path | None = None, damage=None) -> dict:
+    """Write <d>/<cell>.mag and the GDS Magic writes from it (d: build/<cell>).
+    damage, if given, edits the generated layout first (tests/damage)."""
+    c = generate(cell)
+    if damage is not None:
+        damage(c)
+    d = builddir(cell, d)
     d.mkdir(parents=True, exist_ok=True)
     for stale in d.glob("*.ext"):
         stale.unlink()
     write_mag(c, d)
     magic.write_gds(d, cell)
     res = {"cell": cell, "width_um": c.width / 200, "sites": c.width // 92, "height_um": c.height / 200}
-    save_step(cell, "build", res)
+    save_step(cell, "build", res, d)
     return res
 
 
@@ -94,13 +105,13 @@ DFF = "sky130_fd_sc_hd__dfxtp_1"
 H = 544
 
 
-def arrays(cell: str, width: int) -> dict[str, Path]:
+def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, Path]:
     """Write the two DRC contexts as .mag next to the cell:
     <cell>_taps: tap | cell | tap
     <cell>_array: row 1  the cell beside itself both ways (N|N, N|FN, FN|N), beside inv_1
                          and dfxtp_1 on both of its edges, taps between groups
                   row 2  the same row flipped (FS), sharing the VPWR rail."""
-    d = builddir(cell)
+    d = builddir(cell, d)
     out = {}
     tw = kit_width(TAP)
     taps = Cell(f"{cell}_taps")
@@ -126,13 +137,13 @@ def arrays(cell: str, width: int) -> dict[str, Path]:
     return out
 
 
-def drc(cell: str) -> dict:
-    d = builddir(cell)
+def drc(cell: str, d: Path | None = None) -> dict:
+    d = builddir(cell, d)
     gds = d / f"{cell}.gds"
     if not gds.exists():
         raise BadInput(gds, "GDS not found (run `make cells` first)")
     width = json.loads((d / "1_build.json").read_text())["width_um"] * 200
-    ctx = arrays(cell, int(round(width)))
+    ctx = arrays(cell, int(round(width)), d)
     res = {"cell": cell}
     for key, mag in ctx.items():
         top = mag.stem
@@ -141,12 +152,12 @@ def drc(cell: str) -> dict:
         k = klayout.drc(d / f"{top}.gds", top, d / f"{top}.lyrdb")
         res[key] = {"magic": m, "klayout": k}
     res["ok"] = all(res[k]["magic"]["count"] == 0 and res[k]["klayout"]["count"] == 0 for k in ctx)
-    save_step(cell, "drc", res)
+    save_step(cell, "drc", res, d)
     return res
 
 
-def lvs(cell: str) -> dict:
-    d = builddir(cell)
+def lvs(cell: str, d: Path | None = None) -> dict:
+    d = builddir(cell, d)
     cdl = CELLS / cell / f"{cell}.cdl"
     if not cdl.exists():
         raise BadInput(cdl, "hand CDL not found")
@@ -154,7 +165,7 @@ def lvs(cell: str) -> dict:
     sp = magic.extract_lvs(d, cell)
     r = netgen.lvs(sp, cell, cdl, cell, d / "lvs.rpt")
     r["cell"] = cell
-    save_step(cell, "lvs", r)
+    save_step(cell, "lvs", r, d)
     return r
 
 
@@ -178,10 +189,18 @@ def run(args) -> int:
     cells = resolve(args.cells)
     bad = 0
     t00 = time.time()
+    if step == "sim":  # all cells in one ngspice process per corner
+        from . import sim
+        conv = [c for c in cells if sim.cell_info(c)["cell"]["kind"] == "converter"]
+        print(f"sim: {len(conv)} converter cells, one ngspice process per corner", flush=True)
+        results = sim.run_cells(conv)
     for i, cell in enumerate(cells, 1):
         t0 = time.time()
         try:
-            r = globals()[step](cell) if step != "sim" else _sim(cell)
+            r = results[cell] if step == "sim" else globals()[step](cell)
+        except KeyError:
+            print(f"[{i}/{len(cells)}] {cell}: sim: no conversion bench for this kind of cell", flush=True)
+            continue
         except magic.ToolError as e:
             print(f"[{i}/{len(cells)}] {cell}: {step} FAILED: {e}", flush=True)
             bad += 1
@@ -192,11 +211,6 @@ def run(args) -> int:
               flush=True)
     print(f"{step}: {len(cells) - bad}/{len(cells)} cells ok in {time.time() - t00:.1f} s")
     return 1 if bad else 0
-
-
-def _sim(cell: str) -> dict:
-    from . import sim
-    return sim.run_cell(cell)
 
 
 def summarize(step: str, r: dict) -> tuple[bool, str]:

@@ -48,9 +48,9 @@ def cell_info(cell: str) -> dict:
     return info
 
 
-def pex(cell: str) -> Path:
+def pex(cell: str, d: Path | None = None) -> Path:
     """The RC-extracted netlist, extracted if missing or older than the layout."""
-    d = BUILD / cell
+    d = Path(d) if d is not None else BUILD / cell
     mag = d / f"{cell}.mag"
     if not mag.exists():
         raise BadInput(mag, "layout not found (run `make cells` first)")
@@ -68,7 +68,8 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     return m.group(1).split()
 
 
-def convert_deck(corner: str, benches: list[tuple[str, float]], cfg: dict) -> tuple[str, list[dict]]:
+def convert_deck(corner: str, benches: list[tuple[str, float]], cfg: dict,
+                 dirs: dict | None = None) -> tuple[str, list[dict]]:
     """One deck for one corner: every (cell, swing) a bench instance."""
     cn = corners()[corner]
     vdd = cn["vdd"]
@@ -85,7 +86,7 @@ def convert_deck(corner: str, benches: list[tuple[str, float]], cfg: dict) -> tu
     seen = set()
     meta = []
     for i, (cell, sw) in enumerate(benches):
-        net = pex(cell)
+        net = pex(cell, (dirs or {}).get(cell))
         if cell not in seen:
             out.append(f".include {net}")
             seen.add(cell)
@@ -143,7 +144,7 @@ def _na(v):
 
 
 def run_benches(benches: list[tuple[str, float]], tag: str, corner_names=CORNERS_SIM,
-                full: bool = True) -> dict:
+                full: bool = True, dirs: dict | None = None) -> dict:
     """Run the conversion benches at each corner (in parallel).  If full, each cell is
     also run at a full VPWR swing.  Returns {corner: {cell: [result per swing]}}."""
     cfg = _toml(BENCHES / "convert.toml")
@@ -153,12 +154,12 @@ def run_benches(benches: list[tuple[str, float]], tag: str, corner_names=CORNERS
             raise BadInput(BENCHES / "corners.toml", f"no corner {c}")
     cells = sorted({c for c, _ in benches})
     for c in cells:  # extract once, before the corners run in parallel
-        pex(c)
+        pex(c, (dirs or {}).get(c))
 
     def one(corner):
         vdd = allc[corner]["vdd"]
         b = list(benches) + ([(c, vdd) for c in cells] if full else [])
-        deck, meta = convert_deck(corner, b, cfg)
+        deck, meta = convert_deck(corner, b, cfg, dirs)
         t0 = time.time()
         r = ngspice.run(deck, BUILD / "sim", f"{tag}_{corner}")
         print(f"  {tag} {corner}: {len(b)} benches in one ngspice run, {time.time() - t0:.1f} s",
@@ -174,16 +175,13 @@ def run_benches(benches: list[tuple[str, float]], tag: str, corner_names=CORNERS
 
 def run_cells(cells: list[str]) -> dict[str, dict]:
     """`avlint sim`: each cell at its stated swing and at full swing, tt and ss."""
-    benches = []
     for c in cells:
         sw = cell_info(c).get("swing", {})
         for corner in CORNERS_SIM:
             if corner not in sw:
                 raise BadInput(CELLS / c / "cell.toml", f"[swing] has no {corner}")
-        benches.append(c)
-    # one deck per corner: each cell at its own stated swing for that corner
+    # one deck per corner: each cell at its own stated swing for that corner, and at full swing
     res = {}
-    cfg = _toml(BENCHES / "convert.toml")
     for c in cells:
         res[c] = {"cell": c, "corners": {}}
     out = {}

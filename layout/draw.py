@@ -338,3 +338,15 @@ def hstrip(cell: Cell, y: int, x1: int, x2: int, w: int | None = None, layer: st
     r = (min(x1, x2), y - h, max(x1, x2), y + h)
     cell.add(layer, *r)
     return r
+
+
+def dry_chain(kind: str, seq: list) -> Chain:
+    """Positions of a chain drawn at x0 = 0, painting nothing (for planning)."""
+    return chain(Cell("scratch"), kind, 0, seq)
+
+
+def x0_on_track(offset: int, min_x0: int) -> int:
+    """Smallest x0 >= min_x0 that puts x0 + offset on an li1 track (0.23 + 0.46 i)."""
+    base = du(0.23)
+    k = -(-(min_x0 + offset - base) // SITE)
+    return base + k * SITE - offset

@@ -98,6 +98,8 @@ class Cell:
     ports: list[Port] = field(default_factory=list)
     props: dict[str, str] = field(default_factory=dict)
     insts: list[Inst] = field(default_factory=list)
+    # named points of the generator (not written to the .mag): damage scripts use them
+    marks: dict[str, tuple[int, int]] = field(default_factory=dict)
 
     def add(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> Rect:
         r = Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))

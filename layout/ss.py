@@ -20,6 +20,7 @@ from __future__ import annotations
 
 from layout.geom import Cell, du
 from layout.draw import (frame, chain, Gate, pcon, pin, vstrip, hstrip, join_gates, mcon, m1,
+                         dry_chain, x0_on_track,
                          track_x, SITE)
 from layout import rules as R
 
@@ -92,6 +93,7 @@ def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1) -> Cell:
     x_mna, x_mnb, x_mpa, x_mpb = dn.g(0), dn.g(1), dp.g(0), dp.g(1)
     # n1 on C: from the n1 strip to MNA
     mcon(c, x_n1, Y_C)
+    c.marks["n1_mcon"] = (x_n1, Y_C)
     mcon(c, x_mna, Y_C)
     m1(c, (x_n1, Y_C), (x_mna, Y_C))
     # n2 on B: from the n2 strip to MNB, up to C
@@ -106,14 +108,16 @@ def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1) -> Cell:
     m1(c, (x_p, Y_E), (x_mpb, Y_E))
     # q on D: from the q strip to MPA
     mcon(c, x_q, Y_D)
+    c.marks["q_mcon"] = (x_q, Y_D)
     mcon(c, x_mpa, Y_D)
     m1(c, (x_q, Y_D), (x_mpa, Y_D))
     # --- output inverter, `drive` fingers ---------------------------------------------
-    ox0 = dn.x1 + R.DIFF_SP
     seq_n, seq_p = ["c"], ["c"]
     for k in range(drive):
         seq_n += [Gate(0.65, net="q"), "c"]
         seq_p += [Gate(1.0, net="q"), "c"]
+    # the first X strip (the pin) on an li1 track
+    ox0 = x0_on_track(dry_chain("n", seq_n).c(1), dn.x1 + R.DIFF_SP)
     on = chain(c, "n", ox0, seq_n)
     op = chain(c, "p", ox0, seq_p)
     for k in range(drive):

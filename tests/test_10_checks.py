@@ -8,6 +8,7 @@ Damaged cases are written by tests/damage/damage.py into tmp_path (GDS is never 
 from __future__ import annotations
 
 import copy
+import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -17,7 +18,17 @@ import pytest
 from conftest import need_kit, need_module, need_tool
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE / "damage"))
+
+
+def _damage_module():
+    """tests/damage/damage.py, imported by path (tests/damage is not on sys.path)."""
+    name = "avlint_damage"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, HERE / "damage" / "damage.py")
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod
+        spec.loader.exec_module(mod)
+    return sys.modules[name]
 
 # 30+ kit cells of every kind: combinational, flops, latches, tristates, clock gates,
 # physical-only cells and the tap; the ones marked clean have no finding at all.
@@ -28,7 +39,7 @@ KIT_SET = [
     "dfxtp_1", "dfrtp_1", "dfstp_1", "dlxtp_1", "sdfxtp_1", "ebufn_1", "einvp_1",
     "dlclkp_1", "conb_1", "decap_3", "fill_1", "tapvpwrvgnd_1", "diode_2",
 ]
-CLEAN = ["inv_1", "inv_2", "buf_2", "nand2_1", "nand2_2", "nor2_1", "xor2_1", "tapvpwrvgnd_1",
+CLEAN = ["inv_2", "buf_2", "nand2_1", "nand2_2", "nor2_1", "xor2_1", "tapvpwrvgnd_1",
          "fill_1", "diode_2"]
 
 
@@ -58,16 +69,26 @@ def check(cell, template, only=None):
 
 # ------------------------------------------------------------------ clean cases
 
-def test_kit_inv_1_is_clean_in_every_check(kit, tmp_path, capsys):
+def test_kit_inv_2_is_clean_in_every_check(kit, tmp_path, capsys):
     from avlint.readers.cell import kit_cell
     from avlint import checks
-    r = check(kit_cell("inv_1"), kit)
+    r = check(kit_cell("inv_2"), kit)
     assert [x.check for x in r.results] == checks.NAMES
     assert r.ok, [v.line() for x in r.results for v in x.violations]
-    assert run_cli("--kit", "inv_1", "--out", str(tmp_path)) == 0
-    assert "PASS sky130_fd_sc_hd__inv_1" in capsys.readouterr().out
-    saved = json.loads((tmp_path / "kit" / "sky130_fd_sc_hd__inv_1" / "10_check.json").read_text())
+    assert run_cli("--kit", "inv_2", "--out", str(tmp_path)) == 0
+    assert "PASS sky130_fd_sc_hd__inv_2" in capsys.readouterr().out
+    saved = json.loads((tmp_path / "kit" / "sky130_fd_sc_hd__inv_2" / "10_check.json").read_text())
     assert saved == r.to_dict()
+
+
+def test_kit_inv_1_pins_sit_between_li1_tracks(kit):
+    """A kit finding (reports/kit.md): inv_1's A and Y hold no mcon on an li1 track
+    crossing; every other check of inv_1 passes."""
+    from avlint.readers.cell import kit_cell
+    r = check(kit_cell("inv_1"), kit)
+    lines = [v.line() for x in r.results for v in x.violations]
+    assert rules_of(r) == {"pins.1"}, lines
+    assert sorted(v.value.split(" ")[0] for x in r.results for v in x.violations) == ["A", "Y"]
 
 
 @pytest.mark.parametrize("name", CLEAN)
@@ -102,13 +123,13 @@ def test_kit_set_runs(kit, tmp_path):
 # ------------------------------------------------------------------ damaged cases
 
 def _damages():
-    import damage
+    damage = _damage_module()
     return list(damage.DAMAGES.values())
 
 
 @pytest.mark.parametrize("dmg", _damages(), ids=lambda d: d.name)
 def test_damage_fails_with_its_rule(kit, tmp_path, dmg, capsys):
-    import damage
+    damage = _damage_module()
     folder = damage.write(dmg.default_cell, dmg.name, tmp_path / "cases")
     files = sorted(p.name for p in folder.iterdir())
     assert "case.toml" in files and len(files) == 2, files        # only the damaged view
@@ -120,7 +141,7 @@ def test_damage_fails_with_its_rule(kit, tmp_path, dmg, capsys):
 
 
 def test_damage_takes_the_cell_as_parameter(kit, tmp_path):
-    import damage
+    damage = _damage_module()
     folder = damage.write("nand2_1", "lef-size", tmp_path)
     assert folder.name == "kit-nand2_1-lef-size"
     from avlint.readers.cell import case_cell
@@ -219,7 +240,7 @@ def test_mag_ports(kit):
 # ------------------------------------------------------------------ bad input
 
 def test_bad_lef_exits_2_naming_the_file(kit, tmp_path, capsys):
-    import damage
+    damage = _damage_module()
     folder = damage.write("inv_1", "lef-size", tmp_path)
     lef = folder / "sky130_fd_sc_hd__inv_1.lef"
     lef.write_text(lef.read_text().replace("END sky130_fd_sc_hd__inv_1", "END other"))
@@ -229,7 +250,7 @@ def test_bad_lef_exits_2_naming_the_file(kit, tmp_path, capsys):
 
 
 def test_bad_liberty_exits_2(kit, tmp_path, capsys):
-    import damage
+    damage = _damage_module()
     folder = damage.write("inv_1", "lib-ratio", tmp_path)
     lib = next(folder.glob("*.lib"))
     lib.write_text(lib.read_text().replace("cell_rise", "cell_rise {", 1))

@@ -7,7 +7,7 @@
    Cells with tap diff have their implant bands judged by the row scenes only (see _edges).
    An implant whose only deviation is its inner edge (nsdm top, psdm bottom: the edge
    facing the other implant) is reported as abut.5, apart from abut.1 (outer edges, nwell,
-   missing or split bands): the kit has ~100 such cells (reports/kit.md).
+   missing or split bands): 81 kit cells are such (reports/kit.md).
 2. Width, space, notch: the abutted geometry is built in memory with klayout.db:
        self       X | X
        mirrored   X | X mirrored about the y axis

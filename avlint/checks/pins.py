@@ -2,12 +2,12 @@
 
 A signal pin is a port of use signal/clock/analog (from the .mag ports, else the LEF USE).
 Its shape is the [policy] pin_layer (li1) polygon(s) carrying its label in the layout.
-An access point is a track crossing (from the cell's origin) y = track_offset[1] +
-j*track_pitch[1] (met1 tracks) and x = track_offset[0] + i*track_pitch[0] (li1 tracks) or
-x = track_offset[1] + i*track_pitch[1] (met1's own grid, the same both ways), where an
+An access point is an li1 track crossing (from the cell's origin) x = track_offset[0] +
+i*track_pitch[0], y = track_offset[1] + j*track_pitch[1] (the techlef li1 grid), where an
 mcon of mcon_size with li1_enc_mcon of li1 on each side lies inside the pin shape and is
-at least li1_space (Euclidean) from any other li1.  (The li1 x grid alone leaves even the
-kit's inv_1 A and Y without a crossing: see reports/kit.md.)  Each pin needs one; an access point of two pins (their
+at least li1_space (Euclidean) from any other li1.  This is the rule as our library states
+it; many kit pins (inv_1 A and Y among them) sit between li1 x tracks and are reported as
+findings in reports/kit.md.  Each pin needs one; an access point of two pins (their
 shapes overlap: one li1 polygon labelled twice) is a violation.
 """
 from __future__ import annotations
@@ -51,10 +51,7 @@ def access_points(g, shape: db.Region, others: db.Region, template) -> list[tupl
     x0, y0 = g.bbox.left, g.bbox.bottom
     bb = shape.bbox()
     lo_x, hi_x = bb.left + half, bb.right - half
-    # x: the li1 vertical tracks (track_*[0]) and the met1 tracks, whose techlef PITCH and
-    # OFFSET (track_*[1]) hold in both directions (the kit's openlane tracks.info: met1 X
-    # 0.17 0.34): an mcon on either grid is reached on-grid from li1 or from met1.
-    xs = sorted(set(_grid(lo_x, hi_x, x0, ox, px)) | set(_grid(lo_x, hi_x, x0, oy, py)))
+    xs = _grid(lo_x, hi_x, x0, ox, px)
     ys = _grid(bb.bottom + half, bb.top - half, y0, oy, py)
     pts = []
     for x in xs:

@@ -5,7 +5,6 @@ so the LEF check compares LEF DIRECTION/USE with these.  Geometry is read from G
 """
 from __future__ import annotations
 
-import re
 from functools import lru_cache
 from pathlib import Path
 

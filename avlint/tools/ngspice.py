@@ -49,7 +49,9 @@ def run(deck: str, workdir: Path, name: str, timeout: int = 1800) -> dict[str, f
     (workdir / f"{name}.log").write_text(log)
     if p.returncode != 0 and "meas" not in log:
         raise ToolError(f"ngspice failed on {sp}: {log[-1000:]}")
-    if re.search(r"^Error|error: no such|Could not find", log, re.M):
-        err = [l for l in log.splitlines() if "rror" in l][:5]
-        raise ToolError(f"ngspice errors in {sp}: {err}")
+    # a failed `meas` prints an Error line too: that is a result (absent), not a fault
+    err = [l for l in log.splitlines()
+           if re.search(r"error|could not find|unknown subckt", l, re.I) and "measure" not in l.lower()]
+    if err:
+        raise ToolError(f"ngspice errors in {sp}: {err[:5]}")
     return {k.lower(): float(v) for k, v in _MEAS.findall(log)}

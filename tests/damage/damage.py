@@ -24,13 +24,28 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
-for p in (ROOT, HERE):
-    if str(p) not in sys.path:
-        sys.path.insert(0, str(p))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import importlib.util  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
-import views  # noqa: E402
+
+def _load(name: str, path: Path):
+    """Import a sibling script by path: tests/damage is not put on sys.path, where its
+    module names (layout.py) would shadow the repository's packages."""
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+views = _load("avlint_damage_views", HERE / "views.py")
+
 from avlint import CELLS  # noqa: E402
 from avlint.checks import nm  # noqa: E402
 from avlint.checks.pins import signal_pins  # noqa: E402
@@ -51,13 +66,13 @@ class Damage:
     expect: str        # rule id that must fire
     doc: str
     fn: object
-    default_cell: str = "inv_1"
+    default_cell: str = "inv_2"
 
 
 DAMAGES: dict[str, Damage] = {}
 
 
-def damage(name, view, expect, default_cell="inv_1"):
+def damage(name, view, expect, default_cell="inv_2"):
     def deco(fn):
         DAMAGES[name] = Damage(name, view, expect, (fn.__doc__ or "").strip(), fn, default_cell)
         return fn

@@ -1,0 +1,31 @@
+"""`make setup` check: every EDA tool the project drives is on PATH and the kit is present.
+
+    python -m avlint.doctor      exit 0 when all is there, 1 naming what is missing
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+TOOLS = ["magic", "netgen", "ngspice", "klayout", "openroad", "sta", "yosys", "iverilog"]
+
+
+def main() -> int:
+    missing = [t for t in TOOLS if not shutil.which(t)]
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+    kit = root.is_dir() and (root / "libs.ref" / "sky130_fd_sc_hd").is_dir()
+    for t in TOOLS:
+        print(f"  {t:10s} {shutil.which(t) or 'MISSING'}")
+    print(f"  {'kit':10s} {root if kit else 'MISSING: ' + str(root) + ' (set PDK_ROOT)'}")
+    if missing or not kit:
+        what = missing + ([] if kit else [f"$PDK_ROOT/sky130A ({root})"])
+        print(f"setup: missing EDA tools or kit: {', '.join(what)}", file=sys.stderr)
+        return 1
+    print("setup: all EDA tools and the sky130A kit found")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
