@@ -30,7 +30,16 @@ lvs: ## netgen LVS of Magic's extraction against the hand CDL
 sim: ## post-extraction conversion at tt and ss, full and stated swing
 	$(AVLINT) sim $(CELLS)
 
+lef: ## write cells/<cell>/<cell>.lef with Magic (committed; a test compares it with a fresh one)
+	$(AVLINT) lef $(CELLS)
+
+swing: ## sweep the converters' input swing at tt and ss: reports/<cell>.json, reports/converters.md
+	$(PYTHON) -m avlint.swing $(filter-out all,$(CELLS))
+
+plots: ## PNG plots under build/plots/: delay and static current against swing
+	$(PYTHON) -m avlint.swing --plots $(filter-out all,$(CELLS))
+
 clean: ## remove build/
 	rm -rf build
 
-.PHONY: help setup test cells drc lvs sim clean
+.PHONY: help setup test cells drc lvs sim lef swing plots clean

@@ -5,6 +5,7 @@
     avlint drc CELL ...|all                 Magic drc(full) + KLayout deck, taps and arrays
     avlint lvs CELL ...|all                 Magic extraction + netgen against the hand CDL
     avlint sim CELL ...|all                 post-extraction ngspice at tt and ss
+    avlint lef CELL ...|all                 LEF written by Magic into cells/<cell>/
     avlint check [CELL|DIR ...] [--json FILE] [--kit CELL ...]
 
 Exit codes: 0 clean, 1 any violation or failed step, 2 bad input.
@@ -25,6 +26,7 @@ COMMANDS = {
     "drc": ("avlint.flow", "Magic and KLayout DRC between taps and in abutment arrays"),
     "lvs": ("avlint.flow", "netgen LVS of the extracted layout against the hand CDL"),
     "sim": ("avlint.flow", "post-extraction conversion check at tt and ss"),
+    "lef": ("avlint.flow", "write each cell's LEF with Magic into cells/<cell>/<cell>.lef"),
     "check": ("avlint.checker", "static checks of .mag/GDS, LEF, Verilog, Liberty"),
 }
 

@@ -22,7 +22,7 @@ from .tools import magic, klayout, netgen
 from layout.geom import Cell, Inst, write_mag, atomic_write
 from layout.draw import finish
 
-STEPS = {"build": 1, "drc": 2, "lvs": 3, "sim": 4}
+STEPS = {"build": 1, "drc": 2, "lvs": 3, "sim": 4, "lef": 5}
 
 
 def all_cells() -> list[str]:
@@ -105,12 +105,13 @@ DFF = "sky130_fd_sc_hd__dfxtp_1"
 H = 544
 
 
-def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, Path]:
+def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, tuple[Path, list]]:
     """Write the two DRC contexts as .mag next to the cell:
     <cell>_taps: tap | cell | tap
     <cell>_array: row 1  the cell beside itself both ways (N|N, N|FN, FN|N), beside inv_1
                          and dfxtp_1 on both of its edges, taps between groups
-                  row 2  the same row flipped (FS), sharing the VPWR rail."""
+                  rows 2 and 3  the same row flipped (FS) above and below, sharing the
+                         VPWR rail with row 1 above and the VGND rail below."""
     d = builddir(cell, d)
     out = {}
     tw = kit_width(TAP)
@@ -118,14 +119,14 @@ def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, Path]:
     taps.insts = [Inst(TAP, "tap0", 0, 0, "N", tw, H), Inst(cell, "dut", tw, 0, "N", width, H),
                   Inst(TAP, "tap1", tw + width, 0, "N", tw, H)]
     write_mag(taps, d)
-    out["taps"] = d / f"{taps.name}.mag"
+    out["taps"] = (d / f"{taps.name}.mag", taps.insts)
 
     t, c, cf = (TAP, tw, "N"), (cell, width, "N"), (cell, width, "FN")
     # taps close enough for the kit's latch-up rule (at most two cells between taps)
     row = [t, c, c, t, c, cf, t, cf, c, t, (INV, kit_width(INV), "N"), c, (DFF, kit_width(DFF), "N"),
            t, (INV, kit_width(INV), "N"), cf, t]
     arr = Cell(f"{cell}_array")
-    for r, (yoff, flip) in enumerate(((0, False), (H, True))):
+    for r, (yoff, flip) in enumerate(((0, False), (H, True), (-H, True))):
         x = 0
         for i, (name, w, o) in enumerate(row):
             if flip:
@@ -133,7 +134,7 @@ def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, Path]:
             arr.insts.append(Inst(name, f"r{r}_{i}", x, yoff, o, w, H))
             x += w
     write_mag(arr, d)
-    out["array"] = d / f"{arr.name}.mag"
+    out["array"] = (d / f"{arr.name}.mag", arr.insts)
     return out
 
 
@@ -145,10 +146,13 @@ def drc(cell: str, d: Path | None = None) -> dict:
     width = json.loads((d / "1_build.json").read_text())["width_um"] * 200
     ctx = arrays(cell, int(round(width)), d)
     res = {"cell": cell}
-    for key, mag in ctx.items():
+    kit_gds = kit_dir() / "gds" / "sky130_fd_sc_hd.gds"
+    for key, (mag, insts) in ctx.items():
         top = mag.stem
         m = magic.drc_full(d, top)
-        magic.write_gds(d, top)
+        # KLayout checks the cell's own GDS placed as a placer would (not regenerated)
+        src = {i.cell: (gds if i.cell == cell else kit_gds) for i in insts}
+        klayout.assemble(top, insts, src, d / f"{top}.gds")
         k = klayout.drc(d / f"{top}.gds", top, d / f"{top}.lyrdb")
         res[key] = {"magic": m, "klayout": k}
     res["ok"] = all(res[k]["magic"]["count"] == 0 and res[k]["klayout"]["count"] == 0 for k in ctx)
@@ -166,6 +170,25 @@ def lvs(cell: str, d: Path | None = None) -> dict:
     r = netgen.lvs(sp, cell, cdl, cell, d / "lvs.rpt")
     r["cell"] = cell
     save_step(cell, "lvs", r, d)
+    return r
+
+
+def lef(cell: str, d: Path | None = None, commit: bool = True) -> dict:
+    """Magic writes the LEF from the layout (`lef write -toplayer`: met1 rails, li1 pins
+    whole, OBS for the rest).  commit: copy it to cells/<cell>/<cell>.lef (through a
+    temporary file); otherwise compare with the committed one."""
+    d = builddir(cell, d)
+    if not (d / f"{cell}.mag").exists():
+        raise BadInput(d / f"{cell}.mag", "layout not found (run `make cells` first)")
+    new = magic.lef_write(d, cell).read_text()
+    dst = CELLS / cell / f"{cell}.lef"
+    if commit:
+        atomic_write(dst, new)
+        same = True
+    else:
+        same = dst.exists() and dst.read_text() == new
+    r = {"cell": cell, "lef": str(dst), "equal_to_committed": same}
+    save_step(cell, "lef", r, d)
     return r
 
 
@@ -229,4 +252,6 @@ def summarize(step: str, r: dict) -> tuple[bool, str]:
         return r["match"], "match" if r["match"] else "; ".join(r["problems"])
     if step == "sim":
         return r["ok"], r.get("summary", "")
+    if step == "lef":
+        return r["equal_to_committed"], "written to " + r["lef"]
     return True, ""

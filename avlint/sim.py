@@ -15,7 +15,6 @@ import re
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import CELLS, BUILD, ROOT
@@ -68,28 +67,27 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     return m.group(1).split()
 
 
-def convert_deck(corner: str, benches: list[tuple[str, float]], cfg: dict,
-                 dirs: dict | None = None) -> tuple[str, list[dict]]:
-    """One deck for one corner: every (cell, swing) a bench instance."""
+def convert_circuit(corner: str, cells: list[str], cfg: dict, dirs: dict | None = None) -> tuple[str, dict]:
+    """The circuit of one corner session: every cell one bench instance (own supply, own
+    load), its A driven by an E source whose gain is the swing of the run.  Returns the
+    netlist text and the instance index of each cell."""
     cn = corners()[corner]
     vdd = cn["vdd"]
     T = cfg["phase_ns"]
     e = cfg["input_edge_ps"] / 1000
-    t1, t2 = 5.0, 5.0 + T
-    tend = 5.0 + 2 * T
-    W = cfg["delay_limit_ns"]
-    tpl = (BENCHES / "convert.spice").read_text()
+    t1, t2, tend = 5.0, 5.0 + T, 5.0 + 2 * T
+    inst_tpl = (BENCHES / "convert.spice").read_text()
     out = [f"* conversion benches at {corner}",
            f".lib {ngspice.models()} {cn['lib']}",
            f".temp {cn['temp']}",
-           ngspice.kit_subckt(cfg["load_cell"])]
-    seen = set()
-    meta = []
-    for i, (cell, sw) in enumerate(benches):
+           ngspice.kit_subckt(cfg["load_cell"]),
+           f"Vu u 0 PWL(0 0 {t1}n 0 {t1 + e}n 1 {t2}n 1 {t2 + e}n 0 {tend}n 0)",
+           f"Vload vload 0 {vdd}"]
+    idx = {}
+    for i, cell in enumerate(cells):
+        idx[cell] = i
         net = pex(cell, (dirs or {}).get(cell))
-        if cell not in seen:
-            out.append(f".include {net}")
-            seen.add(cell)
+        out.append(f".include {net}")
         info = cell_info(cell)["cell"]
         ports = subckt_ports(net, cell)
         conn = {"VGND": "0", "VNB": "0", "VPWR": f"vdd{i}", "VPB": f"vdd{i}",
@@ -99,22 +97,148 @@ def convert_deck(corner: str, benches: list[tuple[str, float]], cfg: dict,
             raise BadInput(net, f"unexpected ports {missing}")
         loads = "\n".join(f"XL{i}_{k} x{i} 0 0 vload vload y{i}_{k} {cfg['load_cell']}"
                           for k in range(cfg["load_count"]))
-        out.append(tpl.format(
-            i=i, cell=cell, sw=f"{sw:.4f}", corner=corner, vdd=vdd,
-            t1=t1, t1e=t1 + e, t2=t2, t2e=t2 + e, tend=tend,
-            ports=" ".join(conn[p] for p in ports), loads=loads,
-            half_sw=sw / 2, half_vdd=vdd / 2, v10=0.1 * vdd, v90=0.9 * vdd,
-            t2m=t2 - 1, t2q=t2 - 21, tendm=tend - 1, tendq=tend - 21,
-            t1w=t1 + W, t2w=t2 + W))
-        meta.append({"i": i, "cell": cell, "swing": sw})
-    out.append(f"Vload vload 0 {vdd}")
-    out.append(f".tran {cfg['step_ps']}p {tend}n")
+        out.append(inst_tpl.format(i=i, cell=cell, corner=corner, vdd=vdd,
+                                   ports=" ".join(conn[p] for p in ports), loads=loads))
     out.append(".end")
-    return "\n".join(out) + "\n", meta
+    return "\n".join(out) + "\n", idx
+
+
+class ConvertSession:
+    """One corner: the circuit loaded once into libngspice, then one transient per run,
+    each run every cell at its own swing (idle cells at swing 0 would cost as much)."""
+
+    def __init__(self, corner: str, cells: list[str], cfg: dict, dirs: dict | None, tag: str):
+        from .tools.libngspice import Session
+        self.corner, self.cfg = corner, cfg
+        self.vdd = corners()[corner]["vdd"]
+        text, self.idx = convert_circuit(corner, cells, cfg, dirs)
+        wd = BUILD / "sim" / f"{tag}_{corner}"
+        wd.mkdir(parents=True, exist_ok=True)
+        (wd / "circuit.spice").write_text(text)
+        init = ngspice.models().parent / "spinit"
+        if init.exists():
+            (wd / ".spiceinit").write_text(init.read_text())
+        self.s = Session(wd)
+        self.s.load(text)
+        self.runs = 0
+        self.meas_tpl = (BENCHES / "convert_meas.spice").read_text()
+
+    def run(self, swings: dict[str, float]) -> dict[str, dict]:
+        cfg, T = self.cfg, self.cfg["phase_ns"]
+        t1, t2, tend = 5.0, 5.0 + T, 5.0 + 2 * T
+        W = cfg["delay_limit_ns"]
+        for cell, i in self.idx.items():
+            self.s.cmd(f"alter e{i}a gain={swings.get(cell, 0.0):.4f}")
+        self.s.cmd(f"tran {cfg['step_ps']}p {tend}n 0 {cfg['step_ps']}p")
+        k = self.runs
+        self.runs += 1
+        lines = []
+        for cell, sw in swings.items():
+            lines += self.meas_tpl.format(
+                i=self.idx[cell], k=k, half_sw=sw / 2, half_vdd=self.vdd / 2, v10=0.1 * self.vdd,
+                v90=0.9 * self.vdd, t2m=t2 - 1, t2q=t2 - 11, tendm=tend - 1, tendq=tend - 11,
+                t1=t1, t1w=t1 + W, t2=t2, t2w=t2 + W).strip().splitlines()
+        r = self.s.meas(lines)
+        self.s.cmd("destroy all")
+        return {cell: judge(r, {"key": f"{self.idx[cell]}_{k}", "swing": sw}, self.vdd, cfg)
+                for cell, sw in swings.items()}
+
+
+def _corner_job(corner, cells, dirs, tag, plan, args):
+    """Worker process: one libngspice session for one corner, running a plan."""
+    cfg = _toml(BENCHES / "convert.toml")
+    t0 = time.time()
+    sess = ConvertSession(corner, cells, cfg, dirs, tag)
+    out = PLANS[plan](sess, cells, *args)
+    print(f"  {tag} {corner}: {sess.runs} transients of {len(cells)} cells in one ngspice "
+          f"session, {time.time() - t0:.1f} s", flush=True)
+    return corner, out
+
+
+def plan_fixed(sess, cells, runs):
+    """runs: list of {cell: swing}; returns {cell: [result, ...]}."""
+    out = {c: [] for c in cells}
+    for run in runs:
+        for cell, r in sess.run(run).items():
+            out[cell].append(r)
+    return out
+
+
+def plan_sweep(sess, cells, grid, resolution):
+    """Every cell over the grid (plus full swing), then a bisection below the lowest
+    converted grid swing down to `resolution`.  Returns {cell: {"sweep": [...],
+    "lowest": V}}."""
+    res = {c: [] for c in cells}
+    for sw in list(grid) + [sess.vdd]:
+        for cell, r in sess.run({c: sw for c in cells}).items():
+            res[cell].append(r)
+    lo_fail, hi_pass = {}, {}
+    for c in cells:
+        low = lowest(res[c])
+        if low is not None:
+            hi_pass[c] = low
+            below = [r["swing"] for r in res[c] if r["swing"] < low]
+            if below:
+                lo_fail[c] = max(below)
+    while True:
+        active = {c: round((lo_fail[c] + hi_pass[c]) / 2, 5) for c in lo_fail
+                  if hi_pass[c] - lo_fail[c] > resolution + 1e-9}
+        if not active:
+            break
+        for cell, r in sess.run(active).items():
+            res[cell].append(r)
+            if r["converts"]:
+                hi_pass[cell] = r["swing"]
+            else:
+                lo_fail[cell] = r["swing"]
+    return {c: {"sweep": sorted(res[c], key=lambda r: r["swing"]), "lowest": hi_pass.get(c)}
+            for c in cells}
+
+
+def lowest(results: list[dict]) -> float | None:
+    """Lowest swing from which every higher swing converts.
+
+    >>> lowest([{"swing": 0.3, "converts": False}, {"swing": 0.4, "converts": True},
+    ...         {"swing": 0.5, "converts": True}])
+    0.4
+    >>> lowest([{"swing": 0.3, "converts": True}, {"swing": 0.4, "converts": False},
+    ...         {"swing": 0.5, "converts": True}])
+    0.5
+    >>> lowest([{"swing": 0.5, "converts": False}]) is None
+    True
+    """
+    best = None
+    for r in sorted(results, key=lambda r: -r["swing"]):
+        if not r["converts"]:
+            break
+        best = r["swing"]
+    return best
+
+
+PLANS = {"fixed": plan_fixed, "sweep": plan_sweep}
+
+
+def run_corners(cells: list[str], tag: str, plan: str, args: tuple | None, corner_names=CORNERS_SIM,
+                dirs: dict | None = None, runs_by_corner: dict | None = None) -> dict:
+    """Run a plan at each corner, one process (one ngspice session) per corner, corners
+    in parallel.  args are the plan's arguments, or runs_by_corner[corner] gives the
+    "fixed" plan's runs per corner.  Returns {corner: plan result}."""
+    from concurrent.futures import ProcessPoolExecutor
+    allc = corners()
+    for c in corner_names:
+        if c not in allc:
+            raise BadInput(BENCHES / "corners.toml", f"no corner {c}")
+    for c in cells:  # extract once, before the corners run in parallel
+        pex(c, (dirs or {}).get(c))
+    with ProcessPoolExecutor(max_workers=len(corner_names)) as ex:
+        futs = [ex.submit(_corner_job, corner, cells, dirs, tag, plan,
+                          args if runs_by_corner is None else (runs_by_corner[corner],))
+                for corner in corner_names]
+        return dict(f.result() for f in futs)
 
 
 def judge(r: dict, m: dict, vdd: float, cfg: dict) -> dict:
-    i = m["i"]
+    i = m["key"]
     g = lambda k: r.get(f"{k}{i}")
     W = cfg["delay_limit_ns"] * 1e-9
     res = {"swing": m["swing"], "vh": g("vh"), "vl": g("vl"),
@@ -145,32 +269,22 @@ def _na(v):
 
 def run_benches(benches: list[tuple[str, float]], tag: str, corner_names=CORNERS_SIM,
                 full: bool = True, dirs: dict | None = None) -> dict:
-    """Run the conversion benches at each corner (in parallel).  If full, each cell is
-    also run at a full VPWR swing.  Returns {corner: {cell: [result per swing]}}."""
-    cfg = _toml(BENCHES / "convert.toml")
-    allc = corners()
-    for c in corner_names:
-        if c not in allc:
-            raise BadInput(BENCHES / "corners.toml", f"no corner {c}")
+    """Run the conversion benches (cell, swing) at each corner; if full, each cell also at
+    a full VPWR swing.  Returns {corner: {cell: [result per swing]}}."""
     cells = sorted({c for c, _ in benches})
-    for c in cells:  # extract once, before the corners run in parallel
-        pex(c, (dirs or {}).get(c))
-
-    def one(corner):
-        vdd = allc[corner]["vdd"]
-        b = list(benches) + ([(c, vdd) for c in cells] if full else [])
-        deck, meta = convert_deck(corner, b, cfg, dirs)
-        t0 = time.time()
-        r = ngspice.run(deck, BUILD / "sim", f"{tag}_{corner}")
-        print(f"  {tag} {corner}: {len(b)} benches in one ngspice run, {time.time() - t0:.1f} s",
-              flush=True)
-        out = {}
-        for m in meta:
-            out.setdefault(m["cell"], []).append(judge(r, m, vdd, cfg))
-        return corner, out
-
-    with ThreadPoolExecutor(max_workers=len(corner_names)) as ex:
-        return dict(ex.map(one, corner_names))
+    runs = {}
+    for corner in corner_names:
+        b = list(benches) + ([(c, corners()[corner]["vdd"]) for c in cells] if full else [])
+        rs: list[dict] = []
+        for cell, sw in b:  # pack: a run holds each cell at most once
+            for run in rs:
+                if cell not in run:
+                    run[cell] = sw
+                    break
+            else:
+                rs.append({cell: sw})
+        runs[corner] = rs
+    return run_corners(cells, tag, "fixed", None, corner_names, dirs, runs)
 
 
 def run_cells(cells: list[str]) -> dict[str, dict]:
@@ -180,16 +294,11 @@ def run_cells(cells: list[str]) -> dict[str, dict]:
         for corner in CORNERS_SIM:
             if corner not in sw:
                 raise BadInput(CELLS / c / "cell.toml", f"[swing] has no {corner}")
-    # one deck per corner: each cell at its own stated swing for that corner, and at full swing
-    res = {}
-    for c in cells:
-        res[c] = {"cell": c, "corners": {}}
-    out = {}
-    with ThreadPoolExecutor(max_workers=len(CORNERS_SIM)) as ex:
-        futs = {corner: ex.submit(run_benches, [(c, cell_info(c)["swing"][corner]) for c in cells],
-                                  f"sim_{corner}", (corner,)) for corner in CORNERS_SIM}
-        for corner, f in futs.items():
-            out.update(f.result())
+    # one session per corner: a run at each cell's stated swing, a run at full swing
+    runs = {corner: [{c: cell_info(c)["swing"][corner] for c in cells},
+                     {c: corners()[corner]["vdd"] for c in cells}] for corner in CORNERS_SIM}
+    out = run_corners(cells, "sim", "fixed", None, CORNERS_SIM, runs_by_corner=runs)
+    res = {c: {"cell": c, "corners": {}} for c in cells}
     for c in cells:
         ok = True
         parts = []

@@ -127,6 +127,8 @@ class Gate:
     net: str = ""           # gate net, for the generator's bookkeeping
     slot: float = 0.0       # width reserved for the gate (um), to align with a longer
                             # gate in the other row; the gate sits in the slot's middle
+    licon_sp: float = 0.0   # at least this licon-to-gate spacing (um), to align with a
+                            # device of the other row that needs more
 
 
 @dataclass
@@ -152,6 +154,13 @@ class Chain:
     def c(self, i: int) -> int:
         """x centre of contact i."""
         return self.contacts[i][0]
+
+
+def gate_licon(g: Gate) -> int:
+    """Diffusion licon to gate: 0.05 for the standard-cell device types, 0.055 (licon.11)
+    for the others (nfet_01v8_lvt has no standard-cell type in Magic's tech)."""
+    own = R.GATE_LICON if DEVTYPES[g.dev or "nfet_01v8"][1].startswith("sc") else R.GATE_LICON_STD
+    return max(own, du(g.licon_sp))
 
 
 def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = None) -> Chain:
@@ -189,7 +198,7 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
             node, extra = node
             nodes[i] = node
         if node == "c":
-            xc = x + (R.DIFF_ENC if i == 0 else R.GATE_LICON) + h + extra // 2
+            xc = x + (R.DIFF_ENC if i == 0 else gate_licon(gates[i - 1])) + h + extra // 2
             xs_nodes.append(xc)
             x = xc + h + (extra - extra // 2)
         else:
@@ -197,7 +206,7 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
             x = x + R.POLY_SP
         if i < len(gates):
             g = gates[i]
-            sl = x + (R.GATE_LICON if node == "c" else 0)
+            sl = x + (gate_licon(g) if node == "c" else 0)
             slot = max(du(g.L), du(g.slot))
             gl = sl + (slot - du(g.L)) // 2
             gr = gl + du(g.L)

@@ -14,6 +14,7 @@ DIFF_EXT = du(0.25)      # poly.7: diffusion past gate (end of a chain)
 DIFF_SP = du(0.27)       # difftap.3
 LICON = du(0.17)         # licon.1
 GATE_LICON = du(0.05)    # licon.11 in standard cells (Magic: scnfet/scpfet 0.05)
+GATE_LICON_STD = du(0.055)  # licon.11 outside the standard-cell device types
 DIFF_ENC = du(0.04)      # licon.5a: diffusion around licon
 DIFF_ENC_END = du(0.06)  # licon.5c: in one direction
 PC_ENC = du(0.05)        # licon.8: poly around poly licon

@@ -48,12 +48,14 @@ def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1) -> Cell:
     wide = ("c", du(0.32))
     g_in = lambda: Gate(0.65, dev=input_dev, net="A")
     n = chain(c, "n", s1x0, ["c", g_in(), "c", g_in(), wide, Gate(0.42, net="n1"), "c"], lvt_hint=lvt)
+    sp = 0.055 if input_dev.endswith("lvt") else 0.0   # align MP1 with an lvt MN1a
     p = chain(c, "p", n.c(1) - R.DIFF_ENC - H,
-              ["c", Gate(0.42, net="A"), wide, Gate(0.42, net="n1"), "c"])
+              ["c", Gate(0.42, net="A", licon_sp=sp), wide, Gate(0.42, net="n1"), "c"])
     join_gates(c, n, 1, p, 0)
     join_gates(c, n, 2, p, 1)
     # A: poly contact over the VGND contact, poly along the middle to both A gates
     pad_a = pcon(c, xa, Y_S1)
+    c.add("poly", xa, Y_S1 - du(0.165), n.gates[0][1], Y_S1 + du(0.165))  # pad joins gate 0 flush
     c.add("poly", xa, Y_S1 - R.POLY_W // 2, n.gates[1][1], Y_S1 + R.POLY_W // 2)
     c.add("poly", n.gates[0][0], n.edge(0), n.gates[0][1], Y_S1 + R.POLY_W // 2)
     vstrip(c, n.c(0), 0, n.contacts[0][2])                               # VGND

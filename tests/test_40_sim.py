@@ -44,11 +44,12 @@ def test_cut_stage_one_does_not_convert(tmp_path):
 def test_judge_rejects_a_slow_or_short_output():
     """The comparator fails an output that misses the rail or the delay limit."""
     cfg = {"delay_limit_ns": 50.0, "high_frac": 0.9, "low_frac": 0.1}
-    good = {"vh0": 1.79, "vl0": 0.01, "d_r0": 1e-9, "d_f0": 2e-9}
-    assert sim.judge(good, {"i": 0, "swing": 0.5}, 1.8, cfg)["converts"]
-    for k, v in (("vh0", 1.5), ("vl0", 0.3), ("d_r0", 60e-9)):
+    good = {"vh0_0": 1.79, "vl0_0": 0.01, "d_r0_0": 1e-9, "d_f0_0": 2e-9}
+    m = {"key": "0_0", "swing": 0.5}
+    assert sim.judge(good, m, 1.8, cfg)["converts"]
+    for k, v in (("vh0_0", 1.5), ("vl0_0", 0.3), ("d_r0_0", 60e-9)):
         bad = dict(good, **{k: v})
-        assert not sim.judge(bad, {"i": 0, "swing": 0.5}, 1.8, cfg)["converts"], k
+        assert not sim.judge(bad, m, 1.8, cfg)["converts"], k
     missing = dict(good)
-    del missing["d_f0"]
-    assert not sim.judge(missing, {"i": 0, "swing": 0.5}, 1.8, cfg)["converts"]
+    del missing["d_f0_0"]
+    assert not sim.judge(missing, m, 1.8, cfg)["converts"]

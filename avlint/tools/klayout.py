@@ -44,3 +44,34 @@ def count_items(lyrdb: Path) -> dict:
         cat = (it.findtext("category") or "?").strip().strip("'")
         by[cat] += 1
     return {"count": sum(by.values()), "by_rule": dict(sorted(by.items()))}
+
+
+def assemble(top: str, insts, sources: dict[str, Path], out: Path) -> Path:
+    """Write a GDS of `insts` (layout.geom.Inst, DU coordinates) by placing each cell's own
+    GDS as it is, the way a placer's merged GDS does (no layer is regenerated, so an
+    implant gap between neighbours stays a gap).  sources: cell name -> GDS holding it."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    topc = ly.create_cell(top)
+    cells = {}
+    for name in sorted({i.cell for i in insts}):
+        src = db.Layout()
+        src.read(str(sources[name]))
+        sc = src.cell(name)
+        if sc is None:
+            raise ToolError(f"{sources[name]} holds no cell {name}")
+        c = ly.create_cell(name)
+        c.copy_tree(sc)
+        cells[name] = c
+    nm = 5  # 1 DU = 0.005 um = 5 nm
+    rot = {"N": (0, False), "FN": (2, True), "FS": (0, True), "S": (2, False)}
+    for i in insts:
+        r, m = rot[i.orient]
+        w, h = i.width * nm, i.height * nm
+        dx = {"N": 0, "FN": w, "FS": 0, "S": w}[i.orient]
+        dy = {"N": 0, "FN": 0, "FS": h, "S": h}[i.orient]
+        t = db.Trans(r, m, i.x * nm + dx, i.y * nm + dy)
+        topc.insert(db.CellInstArray(cells[i.cell].cell_index(), t))
+    ly.write(str(out))
+    return out

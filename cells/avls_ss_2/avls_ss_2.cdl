@@ -1,0 +1,22 @@
+* avls_ss_2: two-stage single-supply up-converter, X = A (A at a reduced swing)
+* MD diode-connected nfet: VV = VPWR - Vgs(MD) feeds stage one (MP1, MP2)
+* stage one: input nfets MN1a/MN1b against the hvt pull-up MP1 on VV: n1 = not A
+* inverter on VV: n2 = A; second stage: MNA/MNB with cross-coupled MPA/MPB (L = 1.0)
+* output inverter MNO/MPO, 2 fingers
+.SUBCKT avls_ss_2 A VGND VNB VPB VPWR X
+*.PININFO A:I VGND:I VNB:I VPB:I VPWR:I X:O
+XMD VV VPWR VPWR VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN1a n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMN1b n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 n1 A VV VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN2 n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP2 n2 n1 VV VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMNA p n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNB q n2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPA p q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+XMPB q p VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1.0
+XMNO0 X q VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPO0 X q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMNO1 X q VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMPO1 X q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ENDS avls_ss_2

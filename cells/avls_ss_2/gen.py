@@ -1,0 +1,6 @@
+"""avls_ss_2 layout: see layout/ss.py for the circuit and the floorplan."""
+from layout.ss import build as _build
+
+
+def build():
+    return _build("avls_ss_2", input_dev="nfet_01v8", drive=2)
