@@ -328,20 +328,20 @@ def lib_hash(path: Path) -> str | None:
 
 # ---------------------------------------------------------------------------- templates
 
-def template_sections(path: Path) -> tuple[str, dict[str, str]]:
-    """A bench template: the circuit part, then `*@meas NAME` sections of control-mode
-    `meas` lines."""
+def template_sections(path: Path) -> tuple[dict[str, str], dict[str, str]]:
+    """A bench template: `*@circuit NAME` parts (the text before the first marker is circuit
+    "main") and `*@meas NAME` parts of control-mode `meas` lines.  Returns (circuits, meas)."""
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise BadInput(path, "bench template not found")
-    parts = re.split(r"^\*@meas[ \t]*(\w*)[ \t]*$", text, flags=re.M)
-    circuit, secs = parts[0], {}
-    for k in range(1, len(parts), 2):
-        secs[parts[k] or "main"] = parts[k + 1]
+    parts = re.split(r"^\*@(circuit|meas)[ \t]*(\w*)[ \t]*$", text, flags=re.M)
+    circuits, secs = {"main": parts[0]}, {}
+    for k in range(1, len(parts), 3):
+        (circuits if parts[k] == "circuit" else secs)[parts[k + 1] or "main"] = parts[k + 2]
     if not secs:
         raise BadInput(path, "no *@meas section")
-    return circuit, secs
+    return circuits, secs
 
 
 def _fmt(tpl: str, path: Path, **kw) -> str:
@@ -483,7 +483,8 @@ def _conn(spec: Spec, i: int) -> str:
 
 def comb_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[Bench]:
     tpath = TEMPLATES["converter"]
-    circuit, secs = template_sections(tpath)
+    circuits, secs = template_sections(tpath)
+    circuit = circuits["main"]
     th = cfg["thresholds"]
     cv = cfg["convert"]
     vdd, sw = cn["vdd"], spec.swing[corner]
@@ -512,6 +513,13 @@ def comb_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[
                              {"si": si, "li": li, "slew": s, "load": load, "t1": t1, "t2": t2,
                               "t2q": t2 - Q, "tend": tend, "tendq": tend - Q}))
             i += 1
+    # leakage: A held low and at its swing; the DC operating point the transient starts from
+    for state, va in (("!A", 0.0), ("A", sw)):
+        kw = dict(i=i, cell=spec.name, corner=corner, vdd=vdd, va=f"{va:.6g}", state=state,
+                  ports=_conn(spec, i))
+        out.append(Bench(i, spec, "leak", _fmt(circuits["leak"], tpath, **kw),
+                         _fmt(secs["leak"], tpath, **kw), {"state": state, "tend": 0.0}))
+        i += 1
     return out
 
 
@@ -525,7 +533,8 @@ def _seq_clock(E: list[float], W: float, r: float, vdd: float):
 def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[Bench]:
     """clk->Q tables, constraint trials (offset set later), clear arcs and leakage states."""
     tpath = TEMPLATES["seq"]
-    circuit, secs = template_sections(tpath)
+    circuits, secs = template_sections(tpath)
+    circuit = circuits["main"]
     th = cfg["thresholds"]
     sq = cfg["seq"]
     vdd = cn["vdd"]
@@ -839,6 +848,17 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
     cap = {}
     buf = spec.info["polarity"] == "buffer"
     for b in bs:
+        if b.kind == "leak":         # supplied current at the DC operating point, state checked
+            st = b.meta["state"]
+            want = vdd if (st == "A") == buf else 0.0
+            x = r[f"lx{b.i}"]
+            if abs(x - want) > cv["settle_frac"] * vdd:
+                raise CharError(f"{spec.name} {corner}: DC state {st}: X = {x:.3g} V, not {want} V")
+            leak[st] = -r[f"lk{b.i}"]
+    la, ln = leak["A"], leak["!A"]
+    for b in bs:
+        if b.kind != "comb":
+            continue
         i, m = b.i, b.meta
         si, li = m["si"], m["li"]
         where = f"slew {m['slew']} ns, load {m['load']} pF"
@@ -852,13 +872,10 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
         d_af[si][li] = _get(r, f"daf{i}", where, spec) * 1e9
         s_ar[si][li] = _get(r, f"sar{i}", where, spec) * 1e9
         s_af[si][li] = _get(r, f"saf{i}", where, spec) * 1e9
-        la, ln = -r[f"lka{i}"], -r[f"lkn{i}"]       # supplied leakage current, A
         wa, wf = (m["t2q"] - m["t1"]) * 1e-9, (m["tendq"] - m["t2"]) * 1e-9
         half_cv2 = 0.5 * m["load"] * 1e-12 * vdd ** 2
         e_ar[si][li] = (vdd * (-r[f"qar{i}"]) - vdd * la * wa - half_cv2) * 1e12
         e_af[si][li] = (vdd * (-r[f"qaf{i}"]) - vdd * ln * wf - half_cv2) * 1e12
-        if (si, li) == (0, 0):
-            leak = {"A": vdd * la * 1e9, "!A": vdd * ln * 1e9}
         if [si, li] == list(cv["pin_cap_point"]):
             cap = {"rise": -r[f"car{i}"] / sw * 1e12, "fall": r[f"caf{i}"] / sw * 1e12}
     if not cap:
@@ -887,7 +904,7 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
                          "timing_sense": "positive_unate" if buf else "negative_unate",
                          "tables": {"cell_rise": T(cr), "cell_fall": T(cf),
                                     "rise_transition": T(tr), "fall_transition": T(tf)}}]}
-    leakage = [(a, leak["A"]), (f"!{a}", leak["!A"])]
+    leakage = [(a, vdd * la * 1e9), (f"!{a}", vdd * ln * 1e9)]
     return {"name": spec.name, "area": spec.area, "leakage": leakage,
             "cell_leakage": sum(v for _, v in leakage) / len(leakage),
             "pins": [pin_a, pin_x],

@@ -13,7 +13,15 @@ meas tran qar{i} integ i(V{i}dd) from={t1}n to={t2q}n
 meas tran qaf{i} integ i(V{i}dd) from={t2}n to={tendq}n
 meas tran car{i} integ i(V{i}a) from={t1}n to={t2q}n
 meas tran caf{i} integ i(V{i}a) from={t2}n to={tendq}n
-meas tran lka{i} avg i(V{i}dd) from={t2q}n to={t2}n
-meas tran lkn{i} avg i(V{i}dd) from={tendq}n to={tend}n
 meas tran xva{i} find v(x{i}) at={t2q}n
 meas tran xvn{i} find v(x{i}) at={tendq}n
+*@circuit leak
+* leakage of {cell} at {corner} with A held at {va} V ({state}): DC sources only, so the
+* transient's starting point is the DC operating point (a transient average over a few hundred
+* ns was still falling: the weakly driven nodes settle slowly)
+V{i}dd vdd{i} 0 {vdd}
+V{i}a a{i} 0 {va}
+X{i} {ports} {cell}
+*@meas leak
+meas tran lk{i} find i(V{i}dd) at=0
+meas tran lx{i} find v(x{i}) at=0

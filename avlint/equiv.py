@@ -1,0 +1,173 @@
+"""Post-extraction simulation against the Verilog model.
+
+    python -m avlint.equiv [CELL ...|all]
+
+One stimulus (a fixed pseudo-random bit pattern) runs through the cell's Verilog model in
+Icarus Verilog and through ngspice on the RC-extracted netlist at tt and ss (the input at
+the cell's stated swing).  The output is sampled at the end of every bit period: the two
+bit sequences must agree, and every analog sample must be at full rail (>= 90 % of VPWR
+for a 1, <= 10 % for a 0).  Sequential cells (kind flop/sync) will add a clock; today the
+combinational converters (kind converter) are covered.
+"""
+from __future__ import annotations
+
+import json
+import random
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import CELLS, BUILD
+from .model import BadInput
+from . import sim, flow
+from .tools import ngspice
+from .tools.magic import ToolError
+
+BIT_NS = 100.0      # longer than the slowest converter delay at ss (50 ns limit)
+NBITS = 12
+SEED = 130
+
+
+def pattern(n: int = NBITS, seed: int = SEED) -> list[int]:
+    """A fixed pattern that holds both values and both edges, and runs of 1 and 2.
+
+    >>> p = pattern(); len(p), 0 in p, 1 in p
+    (12, True, True)
+    """
+    rnd = random.Random(seed)
+    bits = [0, 1, 1, 0] + [rnd.randint(0, 1) for _ in range(n - 4)]
+    return bits
+
+
+def verilog_samples(cell: str, bits: list[int], workdir: Path) -> list[int | None]:
+    """Run the Verilog model in Icarus; the output at the end of every bit period."""
+    if not shutil.which("iverilog"):
+        raise ToolError("iverilog not found on PATH")
+    info = sim.cell_info(cell)["cell"]
+    src = CELLS / cell / f"{cell}.v"
+    if not src.exists():
+        raise BadInput(src, "Verilog model not found")
+    stim = "\n".join(f"    A = 1'b{b}; #{BIT_NS - 1}; $display(\"S %b\", X); #1;" for b in bits)
+    tb = f"""`timescale 1ns / 1ps
+module tb;
+    reg A;
+    wire X;
+    {cell} dut (.{info['output']}(X), .{info['input']}(A));
+    initial begin
+{stim}
+        $finish;
+    end
+endmodule
+"""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "tb.v").write_text(tb)
+    p = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(src)], cwd=workdir,
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise BadInput(src, f"iverilog: {p.stderr.strip()[:500]}")
+    p = subprocess.run(["vvp", "tb.vvp"], cwd=workdir, capture_output=True, text=True)
+    out = [l.split()[1] for l in p.stdout.splitlines() if l.startswith("S ")]
+    return [int(v) if v in "01" else None for v in out]
+
+
+def spice_deck(corner: str, cells: list[str], bits: list[int]) -> tuple[str, list[str]]:
+    cn = sim.corners()[corner]
+    vdd = cn["vdd"]
+    cfg = sim._toml(sim.BENCHES / "convert.toml")
+    e = cfg["input_edge_ps"] / 1000
+    pts = ["0 0"]
+    t = 0.0
+    prev = 0
+    for b in bits:
+        pts.append(f"{t + 0.001:.3f}n {prev}")
+        pts.append(f"{t + 0.001 + e:.3f}n {b}")
+        prev = b
+        t += BIT_NS
+    out = [f"* Verilog-equivalence bench at {corner}", f".lib {ngspice.models()} {cn['lib']}",
+           f".temp {cn['temp']}", ngspice.kit_subckt(cfg["load_cell"]),
+           f"Vu u 0 PWL({' '.join(pts)})", f"Vload vload 0 {vdd}"]
+    meas = []
+    for i, cell in enumerate(cells):
+        net = sim.pex(cell)
+        info = sim.cell_info(cell)
+        sw = info["swing"][corner]
+        ports = sim.subckt_ports(net, cell)
+        conn = {"VGND": "0", "VNB": "0", "VPWR": f"vdd{i}", "VPB": f"vdd{i}",
+                info["cell"]["input"]: f"a{i}", info["cell"]["output"]: f"x{i}"}
+        out += [f".include {net}", f"V{i}dd vdd{i} 0 {vdd}", f"E{i} a{i} 0 u 0 {sw}",
+                f"X{i} {' '.join(conn[p] for p in ports)} {cell}"]
+        out += [f"XL{i}_{k} x{i} 0 0 vload vload y{i}_{k} {cfg['load_cell']}"
+                for k in range(cfg["load_count"])]
+        for k in range(len(bits)):
+            meas.append(f".meas tran s{i}_{k} find v(x{i}) at={(k + 1) * BIT_NS - 1}n")
+    out += meas + [f".tran {cfg['step_ps']}p {len(bits) * BIT_NS}n 0 {cfg['step_ps']}p", ".end"]
+    return "\n".join(out) + "\n", cells
+
+
+def _corner(corner, cells, bits):
+    deck, _ = spice_deck(corner, cells, bits)
+    r = ngspice.run(deck, BUILD / "sim", f"equiv_{corner}")
+    return corner, r
+
+
+def compare(cell: str, vbits: list, analog: list[float], vdd: float) -> dict:
+    """Compare Verilog samples with analog samples.  A sample agrees when the analog level
+    is at full rail for the Verilog value.
+
+    >>> compare("x", [0, 1], [0.01, 1.79], 1.8)["ok"]
+    True
+    >>> compare("x", [0, 1], [0.01, 1.2], 1.8)["ok"]   # a 1 short of the rail
+    False
+    >>> compare("x", [1, 1], [1.79, 0.0], 1.8)["mismatch"]
+    [1]
+    """
+    bad = []
+    for k, (v, a) in enumerate(zip(vbits, analog)):
+        good = a is not None and v is not None and ((v == 1 and a >= 0.9 * vdd) or (v == 0 and a <= 0.1 * vdd))
+        if not good:
+            bad.append(k)
+    ok = not bad and len(vbits) == len(analog)
+    return {"ok": ok, "mismatch": bad, "verilog": vbits, "analog": [None if a is None else round(a, 3)
+                                                                     for a in analog]}
+
+
+def run(cells: list[str]) -> dict:
+    bits = pattern()
+    conv = [c for c in cells if sim.cell_info(c)["cell"]["kind"] == "converter"]
+    vs = {c: verilog_samples(c, bits, BUILD / c / "equiv") for c in conv}
+    for c in conv:
+        sim.pex(c)
+    with ProcessPoolExecutor(max_workers=len(sim.CORNERS_SIM)) as ex:
+        res = dict(ex.map(_corner, sim.CORNERS_SIM, [conv] * 2, [bits] * 2))
+    out = {}
+    for i, c in enumerate(conv):
+        out[c] = {}
+        for corner, r in res.items():
+            vdd = sim.corners()[corner]["vdd"]
+            analog = [r.get(f"s{i}_{k}") for k in range(len(bits))]
+            out[c][corner] = compare(c, vs[c], analog, vdd)
+        (BUILD / c / "6_equiv.json").write_text(json.dumps(out[c], indent=1) + "\n")
+    return out
+
+
+def main(argv=None) -> int:
+    cells = (argv if argv is not None else sys.argv[1:]) or ["all"]
+    try:
+        cells = flow.resolve(cells)
+        out = run(cells)
+    except BadInput as e:
+        print(f"equiv: error: {e}", file=sys.stderr)
+        return 2
+    bad = 0
+    for c, by in out.items():
+        for corner, r in by.items():
+            bad += not r["ok"]
+            print(f"{c} {corner}: {'agree' if r['ok'] else 'DISAGREE at bits ' + str(r['mismatch'])} "
+                  f"({len(r['verilog'])} samples)")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
