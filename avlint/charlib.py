@@ -733,7 +733,9 @@ def con_pass(meta: dict, r: dict, i: int, ref: float | None, cfg: dict) -> bool:
 
 def deck_header(corner: str, cn: dict, specs: list[Spec]) -> list[str]:
     from .tools import ngspice
-    out = [f"* avlint Liberty characterisation at {corner}",
+    # KLU: the decks are many independent instances (block-diagonal matrices); Sparse 1.3
+    # factored a 13-instance converter deck in 2.0 s against KLU's 0.64 s (measured here)
+    out = [f"* avlint Liberty characterisation at {corner}", ".option klu",
            f".lib {ngspice.models()} {cn['lib']}", f".temp {cn['temp']}"]
     seen = set()
     for s in specs:

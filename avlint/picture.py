@@ -29,8 +29,9 @@ def render(gds: Path, out: Path, box=None, title: str | None = None) -> Path:
     ly.read(str(gds))
     top = ly.top_cell()
     bb = top.bbox()
-    w = bb.width() * ly.dbu
-    fig, ax = plt.subplots(figsize=(max(6, w * 1.6), 5))
+    w = (box[2] - box[0]) if box else bb.width() * ly.dbu
+    h = (box[3] - box[1]) if box else bb.height() * ly.dbu
+    fig, ax = plt.subplots(figsize=(max(6, min(40, w * 1.6)), max(4, min(12, h * 1.6))))
     for (l, d), name, col, a in LAYERS:
         li = ly.find_layer(l, d)
         if li is None:
@@ -42,11 +43,13 @@ def render(gds: Path, out: Path, box=None, title: str | None = None) -> Path:
     for li in ly.layer_indexes():
         info = ly.get_info(li)
         if info.datatype in (5, 16):  # labels / pins
-            for sh in top.each_shape(li) if False else top.begin_shapes_rec(li).each():
+            for sh in top.begin_shapes_rec(li).each():
                 s = sh.shape()
                 if s.is_text():
                     t = s.text.transformed(sh.trans())
-                    ax.text(t.x * ly.dbu, t.y * ly.dbu, t.string, fontsize=7, ha="center")
+                    tx, ty = t.x * ly.dbu, t.y * ly.dbu
+                    if box is None or (box[0] <= tx <= box[2] and box[1] <= ty <= box[3]):
+                        ax.text(tx, ty, t.string, fontsize=7, ha="center", clip_on=True)
     ax.set_xlim(bb.left * ly.dbu - 0.2, bb.right * ly.dbu + 0.2)
     ax.set_ylim(bb.bottom * ly.dbu - 0.2, bb.top * ly.dbu + 0.2)
     if box:

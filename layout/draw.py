@@ -194,7 +194,7 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
     h = R.LICON // 2
     for i, node in enumerate(nodes):
         extra = 0
-        if isinstance(node, tuple):  # ("c", extra DU): a wider node, contact in its middle
+        if isinstance(node, tuple):  # ("c"|"s", extra DU): a wider node, contact in its middle
             node, extra = node
             nodes[i] = node
         if node == "c":
@@ -203,7 +203,7 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
             x = xc + h + (extra - extra // 2)
         else:
             xs_nodes.append(None)
-            x = x + R.POLY_SP
+            x = x + R.POLY_SP + extra
         if i < len(gates):
             g = gates[i]
             sl = x + (gate_licon(g) if node == "c" else 0)

@@ -2,7 +2,7 @@
  * avls_conv_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_conv_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: bf60beee9c8fd5669e0b417f0390628be459cf2ac8575590cba088f04414e52d
+ * avlint-inputs-sha256: 8ab631fa8e7584cc0dfd33f6bf6d52fad29544a816edcefd8358ca9d31d6f30e
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.9 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.9 V.  Leakage 'A' is with A at 0.9 V.
@@ -77,11 +77,11 @@ library ("avls_conv_1__ss_100C_1v60") {
             when : "A";
         }
         leakage_power () {
-            value : 0.01524696;
+            value : 0.015246976;
             when : "!A";
         }
         area : 8.7584;
-        cell_leakage_power : 84.30522348;
+        cell_leakage_power : 84.30522349;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -124,20 +124,20 @@ library ("avls_conv_1__ss_100C_1v60") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00762874, 0.00582036, -0.00042532, -0.0259236, -0.11933", \
-                        "0.00763999, 0.00582938, -0.00041604, -0.0259116, -0.119318", \
-                        "0.00757841, 0.00574999, -0.000496712, -0.0259607, -0.119348", \
-                        "0.00757889, 0.00571034, -0.0005666, -0.0259899, -0.119328", \
-                        "0.00797394, 0.0060533, -0.000293288, -0.0257406, -0.119042");
+                    values("0.00762873, 0.00582035, -0.000425317, -0.0259236, -0.11933", \
+                        "0.00763998, 0.00582939, -0.000416037, -0.0259116, -0.119318", \
+                        "0.00757841, 0.00575, -0.000496725, -0.0259607, -0.119348", \
+                        "0.00757889, 0.00571035, -0.000566597, -0.0259899, -0.119328", \
+                        "0.00797395, 0.00605331, -0.000293285, -0.0257406, -0.119042");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0053551, 0.00731382, 0.0138117, 0.0395421, 0.132896", \
-                        "0.0052327, 0.00719382, 0.0136954, 0.0394345, 0.13279", \
-                        "0.00507142, 0.00703286, 0.0135341, 0.0392759, 0.132635", \
-                        "0.00496422, 0.00692358, 0.0134127, 0.0391381, 0.13248", \
-                        "0.00516518, 0.00709142, 0.0135261, 0.0391893, 0.132568");
+                    values("0.00535504, 0.00731376, 0.0138117, 0.0395421, 0.132897", \
+                        "0.00523264, 0.00719392, 0.0136954, 0.0394344, 0.13279", \
+                        "0.00507152, 0.0070328, 0.0135341, 0.039276, 0.132635", \
+                        "0.00496432, 0.00692368, 0.0134126, 0.0391381, 0.13248", \
+                        "0.0051648, 0.00709136, 0.0135261, 0.0391894, 0.132568");
                 }
                 related_pin : "A";
             }

@@ -2,7 +2,7 @@
  * avls_conv_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_conv_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: fab83decb65f81f96c31aa6f5773588785eb4be1705b56eb206f3431096f876b
+ * avlint-inputs-sha256: 734b57e959bc4286529938d7dbd5ed87d7e683dd2dbebba4739d0623e20f78b1
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.9 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.9 V.  Leakage 'A' is with A at 0.9 V.
@@ -77,7 +77,7 @@ library ("avls_conv_1__tt_025C_1v80") {
             when : "A";
         }
         leakage_power () {
-            value : 0.009334404;
+            value : 0.009334368;
             when : "!A";
         }
         area : 8.7584;
@@ -124,20 +124,20 @@ library ("avls_conv_1__tt_025C_1v80") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00937945, 0.00707414, -0.00086262, -0.0331581, -0.151384", \
-                        "0.00937369, 0.00706672, -0.000859218, -0.0331352, -0.151352", \
-                        "0.00937708, 0.00703097, -0.000895848, -0.0331071, -0.151282", \
-                        "0.00981818, 0.00740525, -0.00058794, -0.0327819, -0.150907", \
-                        "0.0116536, 0.00913143, 0.000996402, -0.0312925, -0.149411");
+                    values("0.00937944, 0.00707413, -0.000862629, -0.0331581, -0.151384", \
+                        "0.0093737, 0.00706671, -0.000859209, -0.0331352, -0.151352", \
+                        "0.00937707, 0.00703098, -0.000895839, -0.0331071, -0.151282", \
+                        "0.00981817, 0.00740524, -0.000587931, -0.0327818, -0.150907", \
+                        "0.0116536, 0.00913144, 0.000996393, -0.0312925, -0.149411");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00633456, 0.00874476, 0.0168142, 0.0489856, 0.165865", \
-                        "0.00606456, 0.00847656, 0.0165478, 0.0487246, 0.165613", \
-                        "0.00553536, 0.00794736, 0.0160186, 0.0481972, 0.165091", \
-                        "0.00455256, 0.00696276, 0.0150286, 0.047182, 0.164025", \
-                        "0.00258516, 0.00496476, 0.0129532, 0.0450094, 0.161635");
+                    values("0.0063342, 0.0087444, 0.0168138, 0.0489852, 0.165865", \
+                        "0.0060642, 0.0084762, 0.0165474, 0.048726, 0.165613", \
+                        "0.0055368, 0.007947, 0.0160182, 0.0481968, 0.165091", \
+                        "0.0045522, 0.0069624, 0.0150282, 0.0471816, 0.164027", \
+                        "0.0025848, 0.0049644, 0.0129546, 0.0450108, 0.161635");
                 }
                 related_pin : "A";
             }

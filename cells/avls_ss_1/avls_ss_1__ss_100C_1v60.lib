@@ -2,7 +2,7 @@
  * avls_ss_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 298264ca778fcf50d9597dae6d1c2844c7c8443475b7fc1062e71d497be8927f
+ * avlint-inputs-sha256: 26ee5f84d71fd2f329264440661e3702f39a0915391ab96a295eee4767490a8f
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.6 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.6 V.  Leakage 'A' is with A at 0.6 V.
@@ -73,15 +73,15 @@ library ("avls_ss_1__ss_100C_1v60") {
     }
     cell ("avls_ss_1") {
         leakage_power () {
-            value : 1.2697088;
+            value : 0.3561488;
             when : "A";
         }
         leakage_power () {
-            value : 1.76296;
+            value : 0.04516128;
             when : "!A";
         }
         area : 22.5216;
-        cell_leakage_power : 1.5163344;
+        cell_leakage_power : 0.20065504;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -106,15 +106,15 @@ library ("avls_ss_1__ss_100C_1v60") {
             /*
              * A swings 0 to 0.6 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.6 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.002947816667;
+            capacitance : 0.002932558333;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002832133333;
+            fall_capacitance : 0.002799183333;
             input_voltage : "avls_ss_1_A";
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0030635;
+            rise_capacitance : 0.003065933333;
         }
         pin ("X") {
             direction : "output";
@@ -124,20 +124,20 @@ library ("avls_ss_1__ss_100C_1v60") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.121478, 0.119452, 0.112932, 0.0873313, -0.00591461", \
-                        "0.121482, 0.119456, 0.112936, 0.0873383, -0.0059054", \
-                        "0.121466, 0.11944, 0.112923, 0.0873335, -0.00590506", \
-                        "0.121437, 0.119411, 0.112895, 0.0873069, -0.00593004", \
-                        "0.121461, 0.119438, 0.112923, 0.0873356, -0.00590138");
+                    values("0.121708, 0.119679, 0.113152, 0.0875436, -0.00570756", \
+                        "0.121705, 0.119679, 0.113154, 0.0875504, -0.00569764", \
+                        "0.121662, 0.119635, 0.113119, 0.0875278, -0.00571236", \
+                        "0.121602, 0.119578, 0.113062, 0.0874739, -0.0057626", \
+                        "0.121638, 0.119614, 0.1131, 0.0875121, -0.00572452");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.112663, 0.114149, 0.119738, 0.144003, 0.236346", \
-                        "0.112653, 0.114138, 0.119727, 0.143994, 0.236335", \
-                        "0.11265, 0.114137, 0.11973, 0.143997, 0.23633", \
-                        "0.112643, 0.114132, 0.119731, 0.144006, 0.236297", \
-                        "0.11267, 0.114163, 0.119761, 0.14402, 0.236293");
+                    values("0.112703, 0.114189, 0.119778, 0.144044, 0.236387", \
+                        "0.112693, 0.114178, 0.119767, 0.144033, 0.236374", \
+                        "0.11269, 0.114177, 0.11977, 0.144036, 0.236369", \
+                        "0.112683, 0.114172, 0.119771, 0.144044, 0.236337", \
+                        "0.11271, 0.114203, 0.119801, 0.144059, 0.236334");
                 }
                 related_pin : "A";
             }
@@ -150,11 +150,11 @@ library ("avls_ss_1__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("40.2603, 40.3145, 40.4302, 40.6825, 41.2195", \
-                        "40.2696, 40.3237, 40.4401, 40.6923, 41.2294", \
-                        "40.3187, 40.3726, 40.4886, 40.7408, 41.2779", \
-                        "40.4791, 40.5332, 40.6491, 40.9013, 41.4383", \
-                        "40.9672, 41.0213, 41.1384, 41.3905, 41.9277");
+                    values("40.9201, 40.9744, 41.0909, 41.3429, 41.88", \
+                        "40.9313, 40.985, 41.1006, 41.3529, 41.8899", \
+                        "40.9795, 41.0334, 41.1493, 41.4016, 41.9386", \
+                        "41.1408, 41.1948, 41.3107, 41.563, 42.1", \
+                        "41.6323, 41.6867, 41.8028, 42.0551, 42.5922");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -168,16 +168,16 @@ library ("avls_ss_1__ss_100C_1v60") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.178821, 0.20271, 0.26099, 0.417346, 0.900062", \
-                        "0.177036, 0.203163, 0.259172, 0.416987, 0.900127", \
-                        "0.176789, 0.201376, 0.258867, 0.416953, 0.900433", \
-                        "0.173808, 0.20025, 0.258208, 0.416767, 0.900772", \
-                        "0.176887, 0.203602, 0.259634, 0.417082, 0.901022");
+                    values("0.177253, 0.203342, 0.260267, 0.416916, 0.900142", \
+                        "0.177907, 0.200721, 0.260192, 0.417335, 0.900188", \
+                        "0.176689, 0.202014, 0.258652, 0.416845, 0.900355", \
+                        "0.174427, 0.200457, 0.258613, 0.416953, 0.901279", \
+                        "0.180727, 0.203929, 0.260949, 0.417242, 0.901476");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.548465, 0.665535, 0.899731, 1.26482, 1.85968", \
+                    values("0.548466, 0.665535, 0.899731, 1.26482, 1.85968", \
                         "0.550183, 0.663077, 0.896511, 1.26586, 1.8593", \
                         "0.548526, 0.664657, 0.89792, 1.26588, 1.8598", \
                         "0.543853, 0.6548, 0.896958, 1.26737, 1.86021", \

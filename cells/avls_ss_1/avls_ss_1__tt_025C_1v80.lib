@@ -2,7 +2,7 @@
  * avls_ss_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 0e5fbf18963493e7d33d347a2caa688528b87e7b43bdfb95b7f72ff5ef0c8a43
+ * avlint-inputs-sha256: a95539898499b14c93ec5a62f642893f472b704978a77c9983d7d06e0d9b71aa
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.6 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.6 V.  Leakage 'A' is with A at 0.6 V.
@@ -73,15 +73,15 @@ library ("avls_ss_1__tt_025C_1v80") {
     }
     cell ("avls_ss_1") {
         leakage_power () {
-            value : 2.27619;
+            value : 2.092608;
             when : "A";
         }
         leakage_power () {
-            value : 1.4467176;
+            value : 0.0282456;
             when : "!A";
         }
         area : 22.5216;
-        cell_leakage_power : 1.8614538;
+        cell_leakage_power : 1.0604268;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -106,15 +106,15 @@ library ("avls_ss_1__tt_025C_1v80") {
             /*
              * A swings 0 to 0.6 V at this corner (cell.toml [swing]), not to VPWR 1.8 V: delays start at 50 % of 0.6 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.003166775;
+            capacitance : 0.003156016667;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.003051033333;
+            fall_capacitance : 0.00302785;
             input_voltage : "avls_ss_1_A";
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.003282516667;
+            rise_capacitance : 0.003284183333;
         }
         pin ("X") {
             direction : "output";
@@ -124,20 +124,20 @@ library ("avls_ss_1__tt_025C_1v80") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0773529, 0.0746889, 0.0663306, 0.0338878, -0.0841228", \
-                        "0.0772987, 0.0746332, 0.0662776, 0.0338441, -0.0841586", \
-                        "0.0772534, 0.0745876, 0.0662355, 0.0338076, -0.0841905", \
-                        "0.0774014, 0.0747365, 0.0663854, 0.0339617, -0.0840292", \
-                        "0.077587, 0.0749221, 0.0665717, 0.0341443, -0.0838511");
+                    values("0.0775219, 0.0748541, 0.0664816, 0.0340125, -0.0840153", \
+                        "0.0774443, 0.0747775, 0.0664172, 0.0339713, -0.0840405", \
+                        "0.0773956, 0.0747294, 0.066377, 0.0339497, -0.0840482", \
+                        "0.0775356, 0.0748725, 0.0665227, 0.0340996, -0.0838909", \
+                        "0.077723, 0.0750581, 0.066707, 0.0342785, -0.0837176");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0740077, 0.0761587, 0.0837964, 0.115584, 0.233594", \
-                        "0.0739792, 0.0761304, 0.0837676, 0.115558, 0.233578", \
-                        "0.073948, 0.0761001, 0.0837411, 0.11554, 0.233565", \
-                        "0.0739804, 0.0761302, 0.0837681, 0.115564, 0.233557", \
-                        "0.0739716, 0.0761208, 0.0837575, 0.115541, 0.233125");
+                    values("0.0740001, 0.0761512, 0.0837885, 0.115576, 0.233587", \
+                        "0.0739713, 0.0761228, 0.0837598, 0.115551, 0.233569", \
+                        "0.0739403, 0.0760924, 0.0837332, 0.115532, 0.233557", \
+                        "0.0739734, 0.0761226, 0.0837602, 0.115556, 0.23355", \
+                        "0.0739623, 0.0761116, 0.0837487, 0.115532, 0.233116");
                 }
                 related_pin : "A";
             }
@@ -150,11 +150,11 @@ library ("avls_ss_1__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("8.02991, 8.06263, 8.13545, 8.29633, 8.64641", \
-                        "8.04249, 8.07548, 8.14795, 8.3089, 8.65898", \
-                        "8.09806, 8.13081, 8.20311, 8.36414, 8.71421", \
-                        "8.28199, 8.31487, 8.38726, 8.54816, 8.89822", \
-                        "8.82627, 8.8585, 8.93177, 9.09267, 9.44275");
+                    values("8.06861, 8.10136, 8.17408, 8.33494, 8.68502", \
+                        "8.08186, 8.11486, 8.18726, 8.34824, 8.6983", \
+                        "8.13855, 8.17121, 8.24356, 8.40464, 8.75467", \
+                        "8.32541, 8.35792, 8.43045, 8.59139, 8.94147", \
+                        "8.87279, 8.90468, 8.9782, 9.13907, 9.48916");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -168,11 +168,11 @@ library ("avls_ss_1__tt_025C_1v80") {
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.107506, 0.126394, 0.164312, 0.267688, 0.589626", \
-                        "0.107367, 0.1263, 0.164197, 0.267593, 0.589623", \
-                        "0.107088, 0.124513, 0.163933, 0.267607, 0.589471", \
-                        "0.10728, 0.125048, 0.163775, 0.267532, 0.590618", \
-                        "0.108729, 0.126936, 0.164178, 0.267712, 0.590827");
+                    values("0.108035, 0.126515, 0.164883, 0.267803, 0.589624", \
+                        "0.107444, 0.12639, 0.164552, 0.267752, 0.589599", \
+                        "0.107105, 0.124536, 0.16402, 0.267734, 0.589687", \
+                        "0.107672, 0.125196, 0.164008, 0.26748, 0.590555", \
+                        "0.108858, 0.126038, 0.164726, 0.267652, 0.590857");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
@@ -180,7 +180,7 @@ library ("avls_ss_1__tt_025C_1v80") {
                     values("0.163573, 0.199154, 0.286045, 0.474138, 1.21246", \
                         "0.161971, 0.200594, 0.28532, 0.473981, 1.21287", \
                         "0.16085, 0.199092, 0.28491, 0.474576, 1.21242", \
-                        "0.161633, 0.19922, 0.285036, 0.474812, 1.21237", \
+                        "0.161632, 0.19922, 0.285036, 0.474812, 1.21237", \
                         "0.163412, 0.201392, 0.284987, 0.474998, 1.21832");
                 }
                 related_pin : "A";

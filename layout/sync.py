@@ -1,0 +1,39 @@
+"""Synchronisers: a clock buffer and N flops in a row, Q of each flop the D of the next.
+
+    CLK buffer | flop 1 | flop 2 [| flop 3]        CK (met1, T1) and CKB (met1, T3) run the
+                                                 whole row; Q(k) joins D(k+1) on li1 in
+                                                 the n and p rows.
+"""
+from __future__ import annotations
+
+from layout.geom import Cell, du
+from layout.draw import frame, pin, SITE, track_x, x0_on_track
+from layout import rules as R
+from layout.flop import clock_buffer, flop, clock_lines, FlopSizes, T1, T3
+
+H = R.LI_W // 2
+
+
+def build(name: str, stages: int = 2, out_fingers: int = 1) -> Cell:
+    c = Cell(name)
+    # the CLK pin's contact on an li1 track
+    probe = clock_buffer(Cell("probe"), 0)
+    cb = clock_buffer(c, x0_on_track(probe["clk_x"], du(0.14)))
+    x = cb["x1"] + R.DIFF_SP // 2
+    flops = []
+    for k in range(stages):
+        sz = FlopSizes(out_fingers=out_fingers if k == stages - 1 else 1)
+        f = flop(c, x, sz, f"f{k}")
+        flops.append(f)
+        x = f["x1"] + R.DIFF_SP // 2
+    for a, b in zip(flops, flops[1:]):   # Q of one flop is D of the next: li1 in the n row
+        c.add("locali", a["xQ"], du(0.30), b["xD"], du(0.47))
+    clock_lines(c, cb["ckb_x"] - du(0.2), flops[-1]["x1"])
+    width = -(-(flops[-1]["x1"] + du(0.135)) // SITE)
+    frame(c, width)
+    pin(c, "CLK", cb["clk_pad"], "input")
+    xd = flops[0]["xD"]
+    pin(c, "D", (xd - H, du(0.4), xd + H, du(2.3)), "input")
+    xq = flops[-1]["xQ"]
+    pin(c, "Q", (xq - H, du(0.4), xq + H, du(2.3)), "output")
+    return c
