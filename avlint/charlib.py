@@ -364,7 +364,7 @@ class Session:
     """One ngspice process in pipe mode: the deck (and the models) load once, then commands
     are sent and their output read back up to a marker."""
 
-    def __init__(self, deck: str, workdir: Path, name: str, timeout: float = 1800):
+    def __init__(self, deck: str, workdir: Path, name: str, timeout: float = 1800, threads: int = 1):
         if not shutil.which("ngspice"):
             raise CharError("ngspice not found on PATH")
         self.workdir = Path(workdir)
@@ -376,7 +376,10 @@ class Session:
         self.deck.write_text(deck)
         self.log = open(self.workdir / f"{name}.log", "w")
         self.timeout = timeout
-        self.p = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.workdir, text=True,
+        # ngspice evaluates devices with OpenMP threads: with several sessions at once they
+        # fought over the cores (4x slower on 2 cores), so each session gets its share
+        env = dict(os.environ, OMP_NUM_THREADS=str(threads))
+        self.p = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.workdir, text=True, env=env,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                   stderr=subprocess.STDOUT, bufsize=1)
         self.q: queue.Queue = queue.Queue()
@@ -746,7 +749,7 @@ def deck_header(corner: str, cn: dict, specs: list[Spec]) -> list[str]:
 
 
 def run_corner(specs: list[Spec], corner: str, cn: dict, cfg: dict, workdir: Path, tag: str,
-               part: str = "tables") -> dict:
+               part: str = "tables", threads: int = 1) -> dict:
     """One ngspice process at one corner: part "tables" runs every table bench of every cell
     (one transient); part "con" runs the constraint trials of the edge-triggered cells, re-run
     for each bisection step.  The two parts are separate processes (they run in parallel):
@@ -762,7 +765,7 @@ def run_corner(specs: list[Spec], corner: str, cn: dict, cfg: dict, workdir: Pat
     sp = cfg["spice"]
     t0 = time.time()
     deck = deck_header(corner, cn, specs) + [b.circuit for b in mine] + [".end"]
-    sess = Session("\n".join(deck) + "\n", workdir, f"{tag}_{corner}_{part}")
+    sess = Session("\n".join(deck) + "\n", workdir, f"{tag}_{corner}_{part}", threads=threads)
     try:
         sess.cmd([f"option {k}={v}" for k, v in sp["options"].items()])
         if part == "con":
@@ -1088,6 +1091,14 @@ def all_cells(cells_dir: Path = CELLS) -> list[str]:
     return sorted(p.parent.name for p in Path(cells_dir).glob("*/cell.toml"))
 
 
+def cpus() -> int:
+    """CPUs this process may use (taskset / cgroup affinity), not the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jobs: int,
                  workdir: Path, tag: str) -> dict[tuple[str, str], str]:
     """Run every corner (in parallel) and return {(cell, corner): Liberty text}.  Nothing is
@@ -1098,11 +1109,14 @@ def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jo
     if any(s.seq for s in specs):
         tasks += [(c, "con") for c in corners]
 
+    workers = max(1, min(jobs, len(tasks)))
+    threads = max(1, cpus() // workers)
+
     def one(task):
-        return task, run_corner(specs, task[0], cns[task[0]], cfg, workdir, tag, task[1])
+        return task, run_corner(specs, task[0], cns[task[0]], cfg, workdir, tag, task[1], threads)
 
     res = {}
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(tasks)))) as ex:
+    with ThreadPoolExecutor(max_workers=workers) as ex:
         for (corner, part), r in ex.map(one, tasks):
             d = res.setdefault(corner, r)
             d["tables"].update(r["tables"])
@@ -1190,7 +1204,7 @@ def main(argv=None) -> int:
                     help="comma-separated corners of benches/corners.toml (default %(default)s)")
     ap.add_argument("--kit", nargs="+", metavar="KITCELL", help="characterise kit flops into build/charkit")
     ap.add_argument("--compare", action="store_true", help="with --kit: compare with the kit's Liberty")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="corners run in parallel")
+    ap.add_argument("--jobs", type=int, default=cpus(), help="ngspice sessions run in parallel")
     ap.add_argument("--cells-dir", type=Path, default=CELLS)
     ap.add_argument("--build-dir", type=Path, default=BUILD)
     ap.add_argument("--config", type=Path, default=CHAR)

@@ -107,12 +107,19 @@ def finish(cell: Cell) -> None:
     m = template()["measured"]
     lo, hi = du(m["npc_y"][0]), du(m["npc_y"][1])
     g = du(0.1)
-    boxes = [(0, lo, cell.width, hi)]
+    boxes = []
     for r in cell.shapes("pc"):
-        x1, y1, x2, y2 = r.x1 - g, r.y1 - g, r.x2 + g, r.y2 + g
-        if y1 > hi or y2 < lo:
-            y1, y2 = min(y1, hi), max(y2, lo)
-            boxes.append((x1, y1, x2, y2))
+        boxes.append([r.x1 - g, min(r.y1 - g, lo), r.x2 + g, max(r.y2 + g, hi)])
+    # neighbours closer than the NPC spacing (npc.2, 0.27) become one box
+    boxes.sort()
+    merged = []
+    for b in boxes:
+        if merged and b[0] - merged[-1][2] < du(0.27):
+            m = merged[-1]
+            merged[-1] = [m[0], min(m[1], b[1]), max(m[2], b[2]), max(m[3], b[3])]
+        else:
+            merged.append(b)
+    boxes = [(0, lo, cell.width, hi)] + [tuple(b) for b in merged]
     cell.props["MASKHINTS_NPC"] = " ".join(f"{a} {b} {c} {d}" for a, b, c, d in boxes)
 
 
@@ -194,13 +201,20 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
     h = R.LICON // 2
     for i, node in enumerate(nodes):
         extra = 0
-        if isinstance(node, tuple):  # ("c"|"s", extra DU): a wider node, contact in its middle
-            node, extra = node
+        el = er = None
+        if isinstance(node, tuple):  # ("c"|"s", extra DU): a wider node, contact in its middle;
+            if len(node) == 3:       # ("c", left, right): the extra room split as given
+                node, el, er = node
+                extra = el + er
+            else:
+                node, extra = node
             nodes[i] = node
+        if el is None:
+            el, er = extra // 2, extra - extra // 2
         if node == "c":
-            xc = x + (R.DIFF_ENC if i == 0 else gate_licon(gates[i - 1])) + h + extra // 2
+            xc = x + (R.DIFF_ENC if i == 0 else gate_licon(gates[i - 1])) + h + el
             xs_nodes.append(xc)
-            x = xc + h + (extra - extra // 2)
+            x = xc + h + er
         else:
             xs_nodes.append(None)
             x = x + R.POLY_SP + extra

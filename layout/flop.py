@@ -99,28 +99,60 @@ def clock_buffer(c: Cell, x0: int) -> dict:
     return {"x1": n.x1, "clk_pad": pad, "ck_x": n.c(2), "ckb_x": n.c(0), "clk_x": x_clk}
 
 
-def flop(c: Cell, x0: int, sz: FlopSizes, name: str = "") -> dict:
-    """One flop from x0 (its left diffusion-free margin).  Returns the x of its D strip
-    and Q strip and its right diffusion edge."""
+def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
+         q_prev: int | None = None) -> dict:
+    """One flop.  Its TG1 pfet's CK contact (left of D):
+    ck_strip: x of the clock buffer's CK strip, the contact sits on it (D strip 0.17
+              clear of it, diffusions 0.27 apart);
+    q_prev:   x of the previous flop's Q strip: D is that Q (joined in the n and p rows),
+              with no strip of its own, and the CK contact sits over the D column;
+    neither:  the contact stands alone left of the D strip, from x0.
+    Returns the x of the D and Q strips and the right diffusion edge."""
     y = row_y()
     wn, wp = sz.wn, sz.wp
     g = lambda w, net, **k: Gate(w, net=net, **k)
     # ---------------- master ----------------
-    xb = x0 + PAD_X + du(0.02)                  # CK pad of TG1's pfet, left of the D strip
-    mx0 = xb + PAD_X + R.LI_SP + H - (R.DIFF_ENC + H)   # D strip 0.17 clear of the pad li1
-    mx0 = max(mx0, xb + PAD_X + du(0.08))
-    seq_n = ["c", g(wn, "CKB"), "c", g(wn, "CK"), "s", g(wn, "mb"), "c", g(wn, "m"), "c"]
-    seq_p = ["c", g(wp, "CK"), "c", g(wp, "CKB"), "s", g(wp, "mb"), "c", g(wp, "m"), "c"]
-    # m wide: F1's clock contacts on their gate stay 0.17 clear of the m strip; x1 wide:
-    # the F1 clock and data contacts side by side on T3; the supply node wide: I1's
-    # contact sits left of its gate, clear of the mb strip and of F1's data contact
-    wm = lambda q: _widen(_widen(_widen(q, 1, du(0.44)), 2, du(0.39)), 3, du(0.35))
+    if ck_strip is not None:
+        # the pad's li1 overlaps the CK strip; its poly 0.21 clear of the buffer's last
+        # gate, 0.21 left of the strip
+        xb = ck_strip + du(0.24)
+        mx0 = max(xb + PAD_X + R.LI_SP - R.DIFF_ENC, x0 + R.DIFF_SP)
+    elif q_prev is not None:
+        # the contact left of TG1's gate, its poly 0.21 clear of the gate and its li1
+        # 0.17 clear of the Q strip (the contact may sit over the D diffusion: T1 is
+        # far enough above it)
+        xg0 = max(x0 + R.DIFF_SP, q_prev + H + R.LI_SP + 2 * PAD_X + R.POLY_SP + PW
+                  - (R.DIFF_ENC + 2 * H + R.GATE_LICON + PW)) + R.DIFF_ENC + 2 * H + R.GATE_LICON + PW
+        mx0 = xg0 - (R.DIFF_ENC + 2 * H + R.GATE_LICON + PW)
+        xb = xg0 - PW - R.POLY_SP - PAD_X
+    else:
+        xb = x0 + PAD_X + du(0.02)
+        mx0 = max(xb + PAD_X + R.LI_SP - R.DIFF_ENC, xb + PAD_X + du(0.08))
+    # one chain for both latches; mb, shared by I1 and TG2, gets room on its right for
+    # TG2's two clock contacts (0.17 clear of the mb strip, flush against TG2's gate)
+    seq_n = ["c", g(wn, "CKB"), "c", g(wn, "CK"), "s", g(wn, "mb"), "c", g(wn, "m"), "c",
+             g(wn, "CK"), "c", g(wn, "CKB"), "s", g(wn, "Q"), "c"]
+    seq_p = ["c", g(wp, "CK"), "c", g(wp, "CKB"), "s", g(wp, "mb"), "c", g(wp, "m"), "c",
+             g(wp, "CKB"), "c", g(wp, "CK"), "s", g(wp, "Q"), "c"]
+    for k in range(sz.out_fingers):
+        seq_n += [g(wn, "s"), "c"]
+        seq_p += [g(wp, "s"), "c"]
+    mb_right = H + R.LI_SP + 2 * PAD_X - (R.GATE_LICON + H)
+
+    def wm(q):
+        q = _widen(_widen(q, 2, du(0.18)), 3, du(0.35))
+        q[2] = ("c", 0, du(0.21))
+        q[8] = ("c", 0, mb_right)
+        return _widen(_widen(q, 6, du(0.65)), 7, du(0.35))
     n = chain(c, "n", mx0, wm(seq_n))
     p = chain(c, "p", mx0, wm(seq_p))
     # strips: D (c0), m (c1), mb (c3); supplies at c2
     xD, xm, xmb = n.c(0), n.c(1), n.c(3)
-    for k in (0, 1, 3):
+    for k in ((1, 3) if q_prev is not None else (0, 1, 3)):
         vstrip(c, n.c(k), n.contacts[k][1], p.contacts[k][2])
+    if q_prev is not None:   # D is the previous Q: join in the n and p rows
+        c.add("locali", q_prev, n.contacts[0][1], xD + H, n.contacts[0][2])
+        c.add("locali", q_prev, p.contacts[0][1], xD + H, p.contacts[0][2])
     vstrip(c, n.c(2), 0, n.contacts[2][2])
     vstrip(c, p.c(2), p.contacts[2][1], du(2.72))
     # g0 (TG1): n CKB jogs right under the m strip into g1's p gate (CKB, on T3);
@@ -133,7 +165,8 @@ def flop(c: Cell, x0: int, sz: FlopSizes, name: str = "") -> dict:
     poly_bar(c, p.g(0), xb, yf)
     poly_col(c, xb, T1, yf)
     gpc(c, xb, T1)
-    clock_mcon(c, xb, T1)
+    if ck_strip is None:
+        clock_mcon(c, xb, T1)
     # g1 (F1 clock): n CK on T1, p CKB on T3 (joined by the TG1 n jog)
     poly_col(c, n.g(1), n.edge(1), T1)
     gpc(c, n.g(1), T1)
@@ -152,25 +185,23 @@ def flop(c: Cell, x0: int, sz: FlopSizes, name: str = "") -> dict:
     gpc(c, xi, T2)
     poly_bar(c, xi, n.g(3), T2)
     hstrip(c, T2, xm, xi)
-    # ---------------- slave ----------------
-    sx0 = n.x1 + R.DIFF_SP
-    seq_n = ["c", g(wn, "CK"), "c", g(wn, "CKB"), "s", g(wn, "Q"), "c"]
-    seq_p = ["c", g(wp, "CKB"), "c", g(wp, "CK"), "s", g(wp, "Q"), "c"]
-    for k in range(sz.out_fingers):
-        seq_n += [g(wn, "s"), "c"]
-        seq_p += [g(wp, "s"), "c"]
-    # the mb' contact is wide: TG2's clock contacts sit over it
-    # mb' wide (TG2's contacts sit over it), x2 wide (F2's CK contact), the supply node
-    # wide (the output gates' contact sits over it, clear of the F2 data gate)
-    w = lambda q: _widen(_widen(_widen(q, 0, du(0.60)), 2, du(0.75)), 3, du(0.35))
-    sn = chain(c, "n", sx0, w(seq_n))
-    sp = chain(c, "p", sx0, w(seq_p))
-    # mb' joins the mb strip in the n and p rows (no li1 across the middle here)
-    yn = (n.contacts[3][1] + n.contacts[3][2]) // 2
-    yp = (p.contacts[3][1] + p.contacts[3][2]) // 2
-    c.add("locali", xmb, n.contacts[3][1], sn.c(0) + H, n.contacts[3][2])
-    c.add("locali", xmb, p.contacts[3][1], sp.c(0) + H, p.contacts[3][2])
-    del yn, yp
+    # ---------------- slave (the same chain from gate 4 / contact 3 on) ----------------
+    class _Slave:  # index the slave part of a chain as if it were its own chain
+        def __init__(self, ch):
+            self.ch = ch
+            self.gates = ch.gates[4:]
+            self.contacts = ch.contacts[3:]
+            self.x1 = ch.x1
+
+        def g(self, i):
+            return self.ch.g(i + 4)
+
+        def c(self, i):
+            return self.ch.c(i + 3)
+
+        def edge(self, i):
+            return self.ch.edge(i + 4)
+    sn, sp = _Slave(n), _Slave(p)
     xs, xq = sn.c(1), sn.c(3)
     vstrip(c, xs, sn.contacts[1][1], sp.contacts[1][2])        # s
     vstrip(c, sn.c(2), 0, sn.contacts[2][2])

@@ -19,15 +19,14 @@ def build(name: str, stages: int = 2, out_fingers: int = 1) -> Cell:
     # the CLK pin's contact on an li1 track
     probe = clock_buffer(Cell("probe"), 0)
     cb = clock_buffer(c, x0_on_track(probe["clk_x"], du(0.14)))
-    x = cb["x1"] + R.DIFF_SP // 2
     flops = []
     for k in range(stages):
         sz = FlopSizes(out_fingers=out_fingers if k == stages - 1 else 1)
-        f = flop(c, x, sz, f"f{k}")
+        if k == 0:
+            f = flop(c, cb["x1"], sz, ck_strip=cb["ck_x"])
+        else:
+            f = flop(c, flops[-1]["x1"], sz, q_prev=flops[-1]["xQ"])
         flops.append(f)
-        x = f["x1"] + R.DIFF_SP // 2
-    for a, b in zip(flops, flops[1:]):   # Q of one flop is D of the next: li1 in the n row
-        c.add("locali", a["xQ"], du(0.30), b["xD"], du(0.47))
     clock_lines(c, cb["ckb_x"] - du(0.2), flops[-1]["x1"])
     width = -(-(flops[-1]["x1"] + du(0.135)) // SITE)
     frame(c, width)
