@@ -122,9 +122,17 @@ def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, tuple[Path
     out["taps"] = (d / f"{taps.name}.mag", taps.insts)
 
     t, c, cf = (TAP, tw, "N"), (cell, width, "N"), (cell, width, "FN")
-    # taps close enough for the kit's latch-up rule (at most two cells between taps)
-    row = [t, c, c, t, c, cf, t, cf, c, t, (INV, kit_width(INV), "N"), c, (DFF, kit_width(DFF), "N"),
-           t, (INV, kit_width(INV), "N"), cf, t]
+    inv, dff = (INV, kit_width(INV), "N"), (DFF, kit_width(DFF), "N")
+    # taps close enough for the kit's latch-up rule (at most two cells between taps).  The
+    # flow places a tap every 2 x tap_distance along a row (ORFS sky130hd tapcell,
+    # checkerboard), so two cells wider together than that gap never abut in a real row:
+    # such a cell meets its mirror across the flipped rows and its kit neighbours only.
+    from avlint.model import load_template
+    pitch = 2 * load_template()["policy"]["tap_distance"] * 200 - tw
+    if 2 * width <= pitch:
+        row = [t, c, c, t, c, cf, t, cf, c, t, inv, c, dff, t, inv, cf, t]
+    else:
+        row = [t, inv, c, inv, t, dff, cf, t, cf, dff, t]
     arr = Cell(f"{cell}_array")
     for r, (yoff, flip) in enumerate(((0, False), (H, True), (-H, True))):
         x = 0
