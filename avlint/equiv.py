@@ -7,7 +7,10 @@ Icarus Verilog and through ngspice on the RC-extracted netlist at tt and ss (the
 the cell's stated swing).  The output is sampled at the end of every bit period: the two
 bit sequences must agree, and every analog sample must be at full rail (>= 90 % of VPWR
 for a 1, <= 10 % for a 0).  Sequential cells (kind flop/sync) will add a clock; today the
-combinational converters (kind converter) are covered.
+combinational converters (kind converter) are compared bit period by bit period; the
+clocked cells (kind sync or flop) get a clock, a reset pulse where they have RESET_B, and D
+changing in the low phase of the clock; Q is sampled just before every rising edge, so
+the latency in cycles is checked too.
 """
 from __future__ import annotations
 
@@ -26,6 +29,7 @@ from .tools import ngspice
 from .tools.magic import ToolError
 
 BIT_NS = 100.0      # longer than the slowest converter delay at ss (50 ns limit)
+CLK_NS = 20.0       # clock period of the clocked benches (50 MHz)
 NBITS = 12
 SEED = 130
 
@@ -72,6 +76,97 @@ endmodule
     return [int(v) if v in "01" else None for v in out]
 
 
+def clocked_stimulus(bits: list[int], reset: bool) -> list[tuple[int, int]]:
+    """(D, RESET_B) for each cycle: RESET_B low in the first two cycles of a reset cell."""
+    return [(b, 0 if (reset and k < 2) else 1) for k, b in enumerate(bits)]
+
+
+def verilog_clocked(cell: str, stim: list[tuple[int, int]], workdir: Path) -> list[int | None]:
+    """Icarus run of a clocked cell: D and RESET_B change 1/8 period after each cycle
+    start, CLK rises at half period; Q is sampled 0.5 ns before each rising edge."""
+    if not shutil.which("iverilog"):
+        raise ToolError("iverilog not found on PATH")
+    info = sim.cell_info(cell)["cell"]
+    src = CELLS / cell / f"{cell}.v"
+    if not src.exists():
+        raise BadInput(src, "Verilog model not found")
+    reset = bool(info.get("reset"))
+    P = CLK_NS
+    lines = []
+    for d, rb in stim:
+        lines.append(f"        #{P / 8}; D = 1'b{d};" + (f" RESET_B = 1'b{rb};" if reset else ""))
+        lines.append(f"        #{P / 2 - P / 8 - 0.5}; $display(\"S %b\", Q); #0.5; CLK = 1'b1;")
+        lines.append(f"        #{P / 2}; CLK = 1'b0;")
+    rport = ", .RESET_B(RESET_B)" if reset else ""
+    tb = f"""`timescale 1ns / 1ps
+module tb;
+    reg CLK = 1'b0, D = 1'b0, RESET_B = 1'b0;
+    wire Q;
+    {cell} dut (.Q(Q), .CLK(CLK), .D(D){rport});
+    initial begin
+{chr(10).join(lines)}
+        $finish;
+    end
+endmodule
+"""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "tb.v").write_text(tb)
+    p = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(src)], cwd=workdir,
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise BadInput(src, f"iverilog: {p.stderr.strip()[:500]}")
+    p = subprocess.run(["vvp", "tb.vvp"], cwd=workdir, capture_output=True, text=True)
+    out = [l.split()[1] for l in p.stdout.splitlines() if l.startswith("S ")]
+    return [int(v) if v in "01" else None for v in out]
+
+
+def _pwl(levels: list[float], times: list[float], edge: float) -> str:
+    pts = ["0 0" if not levels else f"0 {levels[0]}"]
+    prev = levels[0] if levels else 0
+    for t, v in zip(times, levels):
+        pts.append(f"{t:.4f}n {prev}")
+        pts.append(f"{t + edge:.4f}n {v}")
+        prev = v
+    return " ".join(pts)
+
+
+def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]]) -> str:
+    cn = sim.corners()[corner]
+    vdd = cn["vdd"]
+    cfg = sim._toml(sim.BENCHES / "convert.toml")
+    e = cfg["input_edge_ps"] / 1000
+    P = CLK_NS
+    n = len(stim)
+    tchg = [k * P + P / 8 for k in range(n)]
+    clk = []
+    for k in range(n):
+        clk += [(k * P + P / 2, 1.0), ((k + 1) * P, 0.0)]
+    out = [f"* clocked Verilog-equivalence bench at {corner}", f".lib {ngspice.models()} {cn['lib']}",
+           f".temp {cn['temp']}", ngspice.kit_subckt(cfg["load_cell"]),
+           f"Vclk clk 0 PWL(0 0 {' '.join(f'{t:.4f}n {1.0 - v} {t + e:.4f}n {v}' for t, v in clk)})",
+           f"Vdu du 0 PWL({_pwl([float(d) for d, _ in stim], tchg, e)})",
+           f"Vru ru 0 PWL({_pwl([float(r) for _, r in stim], tchg, e)})",
+           f"Vload vload 0 {vdd}"]
+    meas = []
+    for i, cell in enumerate(cells):
+        net = sim.pex(cell)
+        info = sim.cell_info(cell)
+        ci = info["cell"]
+        dsw = info.get("swing", {}).get(corner, vdd)  # a level-shifting D: its stated swing
+        ports = sim.subckt_ports(net, cell)
+        conn = {"VGND": "0", "VNB": "0", "VPWR": f"vdd{i}", "VPB": f"vdd{i}",
+                "CLK": f"clk{i}", "D": f"d{i}", "Q": f"q{i}", "RESET_B": f"rb{i}"}
+        out += [f".include {net}", f"V{i}dd vdd{i} 0 {vdd}", f"E{i}c clk{i} 0 clk 0 {vdd}",
+                f"E{i}d d{i} 0 du 0 {dsw}", f"E{i}r rb{i} 0 ru 0 {vdd}",
+                f"X{i} {' '.join(conn[p] for p in ports)} {cell}"]
+        out += [f"XL{i}_{k} q{i} 0 0 vload vload y{i}_{k} {cfg['load_cell']}"
+                for k in range(cfg["load_count"])]
+        for k in range(n):
+            meas.append(f".meas tran s{i}_{k} find v(q{i}) at={k * P + P / 2 - 0.5}n")
+    out += meas + [f".tran {cfg['step_ps']}p {n * P}n 0 {cfg['step_ps']}p", ".end"]
+    return "\n".join(out) + "\n"
+
+
 def spice_deck(corner: str, cells: list[str], bits: list[int]) -> tuple[str, list[str]]:
     cn = sim.corners()[corner]
     vdd = cn["vdd"]
@@ -106,9 +201,13 @@ def spice_deck(corner: str, cells: list[str], bits: list[int]) -> tuple[str, lis
     return "\n".join(out) + "\n", cells
 
 
-def _corner(corner, cells, bits):
-    deck, _ = spice_deck(corner, cells, bits)
-    r = ngspice.run(deck, BUILD / "sim", f"equiv_{corner}")
+def _corner(corner, cells, bits, clocked=None):
+    if clocked is None:
+        deck, _ = spice_deck(corner, cells, bits)
+        tag = "equiv"
+    else:
+        deck, tag = clocked_deck(corner, cells, clocked), "equiv_clocked"
+    r = ngspice.run(deck, BUILD / "sim", f"{tag}_{corner}")
     return corner, r
 
 
@@ -122,33 +221,52 @@ def compare(cell: str, vbits: list, analog: list[float], vdd: float) -> dict:
     False
     >>> compare("x", [1, 1], [1.79, 0.0], 1.8)["mismatch"]
     [1]
+    >>> compare("x", [None, 1, 0], [0.9, 1.79, 0.0], 1.8)["compared"]   # x is not compared
+    2
     """
     bad = []
+    compared = 0
     for k, (v, a) in enumerate(zip(vbits, analog)):
-        good = a is not None and v is not None and ((v == 1 and a >= 0.9 * vdd) or (v == 0 and a <= 0.1 * vdd))
+        if v is None:   # x in the model (a flop before its first clock edges): no claim
+            continue
+        compared += 1
+        good = a is not None and ((v == 1 and a >= 0.9 * vdd) or (v == 0 and a <= 0.1 * vdd))
         if not good:
             bad.append(k)
-    ok = not bad and len(vbits) == len(analog)
-    return {"ok": ok, "mismatch": bad, "verilog": vbits, "analog": [None if a is None else round(a, 3)
-                                                                     for a in analog]}
+    ok = not bad and len(vbits) == len(analog) and compared >= len(vbits) // 2
+    return {"ok": ok, "mismatch": bad, "compared": compared, "verilog": vbits,
+            "analog": [None if a is None else round(a, 3) for a in analog]}
 
 
 def run(cells: list[str]) -> dict:
     bits = pattern()
-    conv = [c for c in cells if sim.cell_info(c)["cell"]["kind"] == "converter"]
-    vs = {c: verilog_samples(c, bits, BUILD / c / "equiv") for c in conv}
-    for c in conv:
-        sim.pex(c)
-    with ProcessPoolExecutor(max_workers=len(sim.CORNERS_SIM)) as ex:
-        res = dict(ex.map(_corner, sim.CORNERS_SIM, [conv] * 2, [bits] * 2))
+    kinds = {c: sim.cell_info(c)["cell"]["kind"] for c in cells}
+    conv = [c for c in cells if kinds[c] == "converter"]
+    seq = [c for c in cells if kinds[c] in ("sync", "flop")]
     out = {}
-    for i, c in enumerate(conv):
-        out[c] = {}
-        for corner, r in res.items():
-            vdd = sim.corners()[corner]["vdd"]
-            analog = [r.get(f"s{i}_{k}") for k in range(len(bits))]
-            out[c][corner] = compare(c, vs[c], analog, vdd)
-        (BUILD / c / "6_equiv.json").write_text(json.dumps(out[c], indent=1) + "\n")
+    jobs = []
+    if conv:
+        vs = {c: verilog_samples(c, bits, BUILD / c / "equiv") for c in conv}
+        jobs.append((conv, vs, None))
+    # clocked cells: one group with a reset pulse (cells with RESET_B), one without
+    for reset in (False, True):
+        grp = [c for c in seq if bool(sim.cell_info(c)["cell"].get("reset")) == reset]
+        if grp:
+            stim = clocked_stimulus(bits + [0, 0, 0], reset)
+            vs = {c: verilog_clocked(c, stim, BUILD / c / "equiv") for c in grp}
+            jobs.append((grp, vs, stim))
+    for cells_, vs, stim in jobs:
+        for c in cells_:
+            sim.pex(c)
+        with ProcessPoolExecutor(max_workers=len(sim.CORNERS_SIM)) as ex:
+            res = dict(ex.map(_corner, sim.CORNERS_SIM, [cells_] * 2, [bits] * 2, [stim] * 2))
+        for i, c in enumerate(cells_):
+            out[c] = {}
+            for corner, r in res.items():
+                vdd = sim.corners()[corner]["vdd"]
+                analog = [r.get(f"s{i}_{k}") for k in range(len(vs[c]))]
+                out[c][corner] = compare(c, vs[c], analog, vdd)
+            (BUILD / c / "6_equiv.json").write_text(json.dumps(out[c], indent=1) + "\n")
     return out
 
 
@@ -164,8 +282,8 @@ def main(argv=None) -> int:
     for c, by in out.items():
         for corner, r in by.items():
             bad += not r["ok"]
-            print(f"{c} {corner}: {'agree' if r['ok'] else 'DISAGREE at bits ' + str(r['mismatch'])} "
-                  f"({len(r['verilog'])} samples)")
+            print(f"{c} {corner}: {'agree' if r['ok'] else 'DISAGREE at samples ' + str(r['mismatch'])} "
+                  f"({r['compared']} of {len(r['verilog'])} samples compared; x in the model skipped)")
     return 1 if bad else 0
 
 
