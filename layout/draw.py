@@ -146,6 +146,8 @@ class Chain:
     gates: list[tuple[int, int, int]] = field(default_factory=list)  # (xl, xr, W) DU
     contacts: list[tuple[int, int, int]] = field(default_factory=list)  # (xc, yb, yt) of the li1 over it
     inner: int = 0                 # y of the diffusion edge facing the middle of the row
+    nodes: list = field(default_factory=list)  # (kind, contact x or None) per node
+    base: int = 0                  # y of the diffusion edge on the rail side
 
     def g(self, i: int) -> int:
         """x centre of gate i."""
@@ -155,8 +157,7 @@ class Chain:
     def edge(self, i: int) -> int:
         """y of gate i's diffusion edge that faces the middle of the row."""
         w = self.gates[i][2]
-        y = row_y()
-        return y["ndiff_bot"] + w if self.kind == "n" else y["pdiff_top"] - w
+        return self.base + w if self.kind == "n" else self.base - w
 
     def c(self, i: int) -> int:
         """x centre of contact i."""
@@ -170,7 +171,8 @@ def gate_licon(g: Gate) -> int:
     return max(own, du(g.licon_sp))
 
 
-def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = None) -> Chain:
+def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = None,
+          inset: int = 0) -> Chain:
     """Draw a chain of transistors in the n row (kind 'n') or the p row ('p').
 
     seq alternates nodes and gates: ["c", Gate(0.65), "s", Gate(0.65), "c"]; a node is
@@ -190,10 +192,15 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
     diff = "ndiff" if kind == "n" else "pdiff"
     cont = "ndc" if kind == "n" else "pdc"
 
+    # inset: the diffusion stands this far off the row's usual edge (lvt devices keep
+    # their LVTN 0.19 inside the cell, clear of a flipped row's)
+    base = y["ndiff_bot"] + inset if kind == "n" else y["pdiff_top"] - inset
+    ch.base = base
+
     def span(w):  # y extent of a device of width w (DU)
         if kind == "n":
-            return y["ndiff_bot"], y["ndiff_bot"] + w
-        return y["pdiff_top"] - w, y["pdiff_top"]
+            return base, base + w
+        return base - w, base
 
     x = x0
     xs_nodes = []
@@ -228,6 +235,7 @@ def chain(cell: Cell, kind: str, x0: int, seq: list, *, lvt_hint: list | None = 
             x = sl + slot
     x1 = x + R.DIFF_ENC  # after the last contact
     ch.x1 = x1
+    ch.nodes = [(k, xc) for k, xc in zip(nodes, xs_nodes)]
     # paint diffusion per node segment and per gate.  Between gates of unequal
     # width the node steps: the narrow height runs through, the wide height starts
     # 0.075 (poly.4) clear of the narrow gate's poly.
@@ -373,3 +381,40 @@ def x0_on_track(offset: int, min_x0: int) -> int:
     base = du(0.23)
     k = -(-(min_x0 + offset - base) // SITE)
     return base + k * SITE - offset
+
+
+def aligned_chain(cell: Cell, kind: str, ref: Chain, g0: int, seq: list) -> Chain:
+    """A chain whose gates sit exactly over (or under) gates g0, g0+1, ... of `ref`,
+    the other row's chain: its inner nodes take the width of ref's nodes (an uncontacted
+    node may face a contacted one).  seq: "c" | "s" nodes and Gates, as for chain()."""
+    nodes, gates = list(seq[0::2]), list(seq[1::2])
+    out = []
+    for i, node in enumerate(nodes):
+        kind_i = node[0] if isinstance(node, tuple) else node
+        if 0 < i < len(nodes) - 1:
+            gl, gr = ref.gates[g0 + i - 1][1], ref.gates[g0 + i][0]
+            width = gr - gl
+            if kind_i == "c":
+                base = gate_licon(gates[i - 1]) + R.LICON + gate_licon(gates[i])
+                if width < base:
+                    raise ValueError(f"aligned_chain: node {i} {width} < {base}")
+                ref_kind, ref_x = ref.nodes[g0 + i]
+                if ref_x is not None:   # contact straight over the other row's contact
+                    el = ref_x - R.LICON // 2 - gate_licon(gates[i - 1]) - gl
+                else:
+                    el = (width - base) // 2
+                out.append(("c", el, width - base - el))
+            else:
+                if width < R.POLY_SP:
+                    raise ValueError(f"aligned_chain: node {i} {width} < {R.POLY_SP}")
+                out.append(("s", width - R.POLY_SP))
+        else:
+            out.append(node)
+        if i < len(gates):
+            out.append(gates[i])
+    x0 = ref.gates[g0][0] - gate_licon(gates[0]) - R.LICON - R.DIFF_ENC
+    ch = chain(cell, kind, x0, out)
+    for k, (a, b) in enumerate(zip(ch.gates, ref.gates[g0:])):
+        if (a[0], a[1]) != (b[0], b[1]):
+            raise ValueError(f"aligned_chain: gate {k} at {a[:2]} not over {b[:2]}")
+    return ch

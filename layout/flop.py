@@ -25,7 +25,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from layout.geom import Cell, du
-from layout.draw import (chain, Gate, pcon, vstrip, hstrip, mcon, m1, row_y)
+from layout.draw import (chain, Gate, pcon, vstrip, hstrip, mcon, m1, row_y, aligned_chain,
+                         dry_chain)
 from layout import rules as R
 
 T1, T2, T3 = du(0.93), du(1.27), du(1.61)
@@ -99,158 +100,232 @@ def clock_buffer(c: Cell, x0: int) -> dict:
     return {"x1": n.x1, "clk_pad": pad, "ck_x": n.c(2), "ckb_x": n.c(0), "clk_x": x_clk}
 
 
+def snap_up(x: int, offset: int = 0) -> int:
+    """Smallest d >= 0 with x + d on an li1 track (0.23 + 0.46 i), minus offset tolerance."""
+    from layout.draw import SITE
+    t = du(0.23)
+    d = (t - x) % SITE
+    return d
+
+
+def _contact(ch, x: int) -> tuple[int, int, int]:
+    for xc, yb, yt in ch.contacts:
+        if xc == x:
+            return xc, yb, yt
+    raise KeyError(x)
+
+
 def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
-         q_prev: int | None = None) -> dict:
-    """One flop.  Its TG1 pfet's CK contact (left of D):
-    ck_strip: x of the clock buffer's CK strip, the contact sits on it (D strip 0.17
-              clear of it, diffusions 0.27 apart);
-    q_prev:   x of the previous flop's Q strip: D is that Q (joined in the n and p rows),
-              with no strip of its own, and the CK contact sits over the D column;
+         q_prev: int | None = None, reset: bool = False, d_on_track: bool = False,
+         q_on_track: bool = False, rb_pin: bool = False) -> dict:
+    """One flop (reset=True: the active-low reset variant).  TG1's pfet CK contact:
+    ck_strip: on the clock buffer's CK strip (x given), the D strip 0.17 clear of it;
+    q_prev:   D is the previous flop's Q (x of its strip), joined in the n and p rows,
+              with no strip of its own; the CK contact sits between that Q strip and TG1;
     neither:  the contact stands alone left of the D strip, from x0.
-    Returns the x of the D and Q strips and the right diffusion edge."""
-    y = row_y()
+    d_on_track / q_on_track put the D / Q strip on an li1 track (for pins);
+    rb_pin puts the master's RESET_B contact within reach of a track (the pin).
+
+    Reset variant: I1 becomes NAND(m, RESET_B) (an RB nfet in series, an RB pfet pulling
+    mb up) and F2 gets an RB nfet in series with a pfet pulling s up, so RESET_B low gives
+    s = 1, Q = 0 whatever CLK does.  The p row breaks twice (before I1 and before I3).
+    Returns the x of the D and Q strips, the RB contacts, and the right diffusion edge."""
     wn, wp = sz.wn, sz.wp
-    g = lambda w, net, **k: Gate(w, net=net, **k)
-    # ---------------- master ----------------
+    g = lambda w, net: Gate(w, net=net)
     if ck_strip is not None:
-        # the pad's li1 overlaps the CK strip; its poly 0.21 clear of the buffer's last
-        # gate, 0.21 left of the strip
-        xb = ck_strip + du(0.24)
+        xb = ck_strip + du(0.24)   # poly 0.21 clear of the buffer's last gate
         mx0 = max(xb + PAD_X + R.LI_SP - R.DIFF_ENC, x0 + R.DIFF_SP)
     elif q_prev is not None:
-        # the contact left of TG1's gate, its poly 0.21 clear of the gate and its li1
-        # 0.17 clear of the Q strip (the contact may sit over the D diffusion: T1 is
-        # far enough above it)
         xg0 = max(x0 + R.DIFF_SP, q_prev + H + R.LI_SP + 2 * PAD_X + R.POLY_SP + PW
                   - (R.DIFF_ENC + 2 * H + R.GATE_LICON + PW)) + R.DIFF_ENC + 2 * H + R.GATE_LICON + PW
         mx0 = xg0 - (R.DIFF_ENC + 2 * H + R.GATE_LICON + PW)
-        xb = xg0 - PW - R.POLY_SP - PAD_X
+        xb = None
     else:
         xb = x0 + PAD_X + du(0.02)
         mx0 = max(xb + PAD_X + R.LI_SP - R.DIFF_ENC, xb + PAD_X + du(0.08))
-    # one chain for both latches; mb, shared by I1 and TG2, gets room on its right for
-    # TG2's two clock contacts (0.17 clear of the mb strip, flush against TG2's gate)
-    seq_n = ["c", g(wn, "CKB"), "c", g(wn, "CK"), "s", g(wn, "mb"), "c", g(wn, "m"), "c",
-             g(wn, "CK"), "c", g(wn, "CKB"), "s", g(wn, "Q"), "c"]
-    seq_p = ["c", g(wp, "CK"), "c", g(wp, "CKB"), "s", g(wp, "mb"), "c", g(wp, "m"), "c",
-             g(wp, "CKB"), "c", g(wp, "CK"), "s", g(wp, "Q"), "c"]
-    for k in range(sz.out_fingers):
-        seq_n += [g(wn, "s"), "c"]
-        seq_p += [g(wp, "s"), "c"]
+    if d_on_track:
+        mx0 += snap_up(mx0 + R.DIFF_ENC + H)
     mb_right = H + R.LI_SP + 2 * PAD_X - (R.GATE_LICON + H)
+    # ---- the n row: one chain for both latches ----
+    if not reset:
+        names = ["TG1", "F1C", "F1D", "I1", "TG2", "F2C", "F2D", "I3"]
+        nets_n = ["CKB", "CK", "mb", "m", "CK", "CKB", "Q", "s"]
+        nodes = ["c", ("c", 0, du(0.21)), ("s", du(0.18)), ("c", du(0.35)), ("c", 0, mb_right),
+                 "c", ("s", du(0.65)), ("c", du(0.35)), "c"]
+    else:
+        names = ["TG1", "F1C", "F1D", "I1", "RBM", "TG2", "F2C", "F2D", "RBS", "I3"]
+        nets_n = ["CKB", "CK", "mb", "m", "RB", "CK", "CKB", "Q", "RB", "s"]
+        nodes = ["c", ("c", 0, du(0.21)), ("s", du(0.18)), ("c", du(0.52)), ("s", du(0.33)),
+                 ("c", 0, mb_right), "c", ("s", du(0.65)), ("s", du(0.41)), ("c", du(0.52)), "c"]
+    for k in range(sz.out_fingers - 1):
+        names.append(f"I3_{k + 1}")
+        nets_n.append("s")
+        nodes.append("c")
+    G = {nm: i for i, nm in enumerate(names)}
+    iq = len(nodes) - 1 - (sz.out_fingers - 1)        # node of the first Q contact
+    ivgb = iq - 1
 
-    def wm(q):
-        q = _widen(_widen(q, 2, du(0.18)), 3, du(0.35))
-        q[2] = ("c", 0, du(0.21))
-        q[8] = ("c", 0, mb_right)
-        return _widen(_widen(q, 6, du(0.65)), 7, du(0.35))
-    n = chain(c, "n", mx0, wm(seq_n))
-    p = chain(c, "p", mx0, wm(seq_p))
-    # strips: D (c0), m (c1), mb (c3); supplies at c2
-    xD, xm, xmb = n.c(0), n.c(1), n.c(3)
-    for k in ((1, 3) if q_prev is not None else (0, 1, 3)):
-        vstrip(c, n.c(k), n.contacts[k][1], p.contacts[k][2])
+    def seq_n(nodes_):
+        out = []
+        for i, nd in enumerate(nodes_):
+            out.append(nd)
+            if i < len(names):
+                out.append(g(wn, nets_n[i]))
+        return out
+    if rb_pin and reset:   # the master's RB contact (pad centre G_RBM - 0.24) near a track
+        probe = dry_chain("n", seq_n(nodes))
+        xr = mx0 + probe.g(G["RBM"]) - du(0.24)
+        d = snap_up(xr)
+        if d > du(0.08):   # the pad's li1 (0.33) holds an mcon within 0.08 of its centre
+            nodes[4] = ("s", nodes[4][1] + d)
+    if q_on_track:
+        probe = dry_chain("n", seq_n(nodes))
+        dq = snap_up(mx0 + probe.nodes[iq][1])
+        nd = nodes[ivgb]
+        nodes[ivgb] = ("c", nd[1] + dq) if isinstance(nd, tuple) else ("c", dq)
+    n = chain(c, "n", mx0, seq_n(nodes))
+    # ---- the p row: gates over the n gates ----
+    nets_p = {"TG1": "CK", "F1C": "CKB", "TG2": "CKB", "F2C": "CK"}
+    gp = lambda nm: g(wp, nets_p.get(nm, nets_n[G[nm]]))
+    if not reset:
+        seq = ["c"]
+        for nm in names:
+            seq += [gp(nm), "s" if nm in ("F1C", "F2C") else "c"]
+        p = aligned_chain(c, "p", n, 0, seq)
+        psegs = [p]
+    else:
+        p1 = aligned_chain(c, "p", n, 0, ["c", gp("TG1"), "c", gp("F1C"), "s", gp("F1D"), "c"])
+        p2 = aligned_chain(c, "p", n, G["I1"], ["c", gp("I1"), "c", gp("RBM"), "c", gp("TG2"), "c",
+                                                  gp("F2C"), "s", gp("F2D"), "c", gp("RBS"), "c"])
+        seq = ["c"]
+        for nm in names[G["I3"]:]:
+            seq += [gp(nm), "c"]
+        p3 = aligned_chain(c, "p", n, G["I3"], seq)
+        psegs = [p1, p2, p3]
+    pc_ = lambda x: next(_contact(ps, x) for ps in psegs if any(cc[0] == x for cc in ps.contacts))
+    nx = lambda i: n.nodes[i][1]                      # n contact x of node i
+
+    def strip(i):   # n contact to the p contact over it
+        x = nx(i)
+        vstrip(c, x, _contact(n, x)[1], pc_(x)[2])
+
+    def down(x):    # n supply contact to the VGND rail
+        vstrip(c, x, 0, _contact(n, x)[2])
+
+    def up(x):      # p supply contact to the VPWR rail
+        vstrip(c, x, pc_(x)[1], du(2.72))
+    iD, im, ivga, imb = 0, 1, 3, (4 if not reset else 5)
+    i_s = imb + 1
+    xD, xm, xmb, xs = nx(iD), nx(im), nx(imb), nx(i_s)
+    for i in ([im, imb, i_s] + ([] if q_prev is not None else [iD])):
+        strip(i)
     if q_prev is not None:   # D is the previous Q: join in the n and p rows
-        c.add("locali", q_prev, n.contacts[0][1], xD + H, n.contacts[0][2])
-        c.add("locali", q_prev, p.contacts[0][1], xD + H, p.contacts[0][2])
-    vstrip(c, n.c(2), 0, n.contacts[2][2])
-    vstrip(c, p.c(2), p.contacts[2][1], du(2.72))
-    # g0 (TG1): n CKB jogs right under the m strip into g1's p gate (CKB, on T3);
-    #           p CK jogs left under the D strip to its pad on T1 (xb)
-    ye = T3 - PAD_Y - PW                         # the n jog: flush under the T3 pads
-    poly_col(c, n.g(0), n.edge(0), ye + PW)
-    poly_bar(c, n.g(0), n.g(1), ye)
-    yf = T3 + du(0.30)                           # the p jog: above T3 pads
-    poly_col(c, p.g(0), yf - PW, p.edge(0))
-    poly_bar(c, p.g(0), xb, yf)
+        c.add("locali", q_prev, _contact(n, xD)[1], xD + H, _contact(n, xD)[2])
+        c.add("locali", q_prev, pc_(xD)[1], xD + H, pc_(xD)[2])
+    down(nx(ivga))
+    down(nx(ivgb))
+    qs = []
+    for k in range(sz.out_fingers):
+        xi_ = nx(iq + k)
+        if k % 2 == 0:
+            qs.append(xi_)
+            strip(iq + k)
+        else:
+            down(xi_)
+            up(xi_)
+    if not reset:
+        up(nx(ivga))
+        up(nx(ivgb))
+    else:
+        up(p1.nodes[-1][1])                           # VPWRa
+        up(p2.nodes[2][1])                            # VPWRb
+        up(p2.nodes[5][1])                            # VPWRc
+        up(p3.nodes[0][1])                            # VPWRd
+        for xx in (p2.nodes[0][1], p2.nodes[-1][1]):  # mb2 and sP: down to their T3 runs
+            vstrip(c, xx, T3 - H, pc_(xx)[2])
+    gx = lambda nm: n.g(G[nm])
+    # ---- TG1: n CKB jogs right under the m strip into F1C's p gate; p CK jogs left ----
+    ye = T3 - PAD_Y - PW
+    yf = T3 + du(0.30)
+    if xb is None:   # between the previous Q strip and TG1: poly 0.21 clear of the gate
+        xb = gx("TG1") - PW - R.POLY_SP - PAD_X
+    poly_col(c, gx("TG1"), n.edge(G["TG1"]), ye + PW)
+    poly_bar(c, gx("TG1"), gx("F1C"), ye)
+    poly_col(c, gx("TG1"), yf - PW, psegs[0].edge(G["TG1"]))
+    poly_bar(c, gx("TG1"), xb, yf)
     poly_col(c, xb, T1, yf)
     gpc(c, xb, T1)
     if ck_strip is None:
         clock_mcon(c, xb, T1)
-    # g1 (F1 clock): n CK on T1, p CKB on T3 (joined by the TG1 n jog)
-    poly_col(c, n.g(1), n.edge(1), T1)
-    gpc(c, n.g(1), T1)
-    clock_mcon(c, n.g(1), T1)
-    poly_col(c, p.g(1), ye, p.edge(1))
-    gpc(c, p.g(1), T3)
-    clock_mcon(c, p.g(1), T3)
-    # g2 (F1 data, mb): shared poly, contact on T3; mb runs on li1 along T3 from its strip
-    poly_col(c, n.g(2), n.edge(2), p.edge(2))
-    gpc(c, n.g(2), T3)
-    hstrip(c, T3, n.g(2), xmb)
-    # g3 (I1, m): shared poly, contact on T2 left of the gate (over the wide supply node,
-    # 0.17 clear of the mb strip); m runs on li1 along T2 from its strip
-    poly_col(c, n.g(3), n.edge(3), p.edge(3))
-    xi = n.g(3) - du(0.21)
+    # ---- F1C: n CK on T1, p CKB on T3 ----
+    poly_col(c, gx("F1C"), n.edge(G["F1C"]), T1)
+    gpc(c, gx("F1C"), T1)
+    clock_mcon(c, gx("F1C"), T1)
+    poly_col(c, gx("F1C"), ye, psegs[0].edge(G["F1C"]))
+    gpc(c, gx("F1C"), T3)
+    clock_mcon(c, gx("F1C"), T3)
+    # ---- F1D (mb): contact on T3, mb along T3 from its strip ----
+    poly_col(c, gx("F1D"), n.edge(G["F1D"]), psegs[0].edge(G["F1D"]))
+    gpc(c, gx("F1D"), T3)
+    hstrip(c, T3, gx("F1D"), xmb)
+    # ---- I1 (m): contact on T2 left of the gate, m along T2 from its strip ----
+    pI1 = psegs[0] if not reset else psegs[1]
+    poly_col(c, gx("I1"), n.edge(G["I1"]), pI1.edge(G["I1"] - (0 if not reset else G["I1"])))
+    xi = gx("I1") - du(0.21)
     gpc(c, xi, T2)
-    poly_bar(c, xi, n.g(3), T2)
+    poly_bar(c, xi, gx("I1"), T2)
     hstrip(c, T2, xm, xi)
-    # ---------------- slave (the same chain from gate 4 / contact 3 on) ----------------
-    class _Slave:  # index the slave part of a chain as if it were its own chain
-        def __init__(self, ch):
-            self.ch = ch
-            self.gates = ch.gates[4:]
-            self.contacts = ch.contacts[3:]
-            self.x1 = ch.x1
-
-        def g(self, i):
-            return self.ch.g(i + 4)
-
-        def c(self, i):
-            return self.ch.c(i + 3)
-
-        def edge(self, i):
-            return self.ch.edge(i + 4)
-    sn, sp = _Slave(n), _Slave(p)
-    xs, xq = sn.c(1), sn.c(3)
-    vstrip(c, xs, sn.contacts[1][1], sp.contacts[1][2])        # s
-    vstrip(c, sn.c(2), 0, sn.contacts[2][2])
-    vstrip(c, sp.c(2), sp.contacts[2][1], du(2.72))
-    # output fingers: Q at odd, supplies at even contacts from 3 on
-    qs = []
-    for k in range(3, 3 + sz.out_fingers):
-        if (k - 3) % 2 == 0:
-            qs.append(sn.c(k))
-            vstrip(c, sn.c(k), sn.contacts[k][1], sp.contacts[k][2])
-        else:
-            vstrip(c, sn.c(k), 0, sn.contacts[k][2])
-            vstrip(c, sp.c(k), sp.contacts[k][1], du(2.72))
-    # g0 (TG2): n CK and p CKB contacts to the left, over the wide mb' column, 0.17 clear
-    # of the master's mb strip
-    xt = sn.g(0) - PAD_X - PW                  # pads flush against the gate
+    rb = []
+    if reset:   # the RB gates: contacts on T2 left of the gates, into the RB line
+        for nm, ps, j in (("RBM", p2, 1), ("RBS", p2, 5)):
+            poly_col(c, gx(nm), n.edge(G[nm]), ps.edge(j))
+            xr = gx(nm) - du(0.24)
+            gpc(c, xr, T2)
+            poly_bar(c, xr, gx(nm), T2)
+            clock_mcon(c, xr, T2)
+            rb.append(xr)
+    # ---- TG2: n CK and p CKB contacts left of the gate (room given to the mb node) ----
+    pT = psegs[0] if not reset else p2
+    oT = 0 if not reset else G["I1"]
+    xt = gx("TG2") - PAD_X - PW
     assert xt - PAD_X - R.LI_SP >= xmb + H, "TG2 contacts too close to the mb strip"
-    poly_col(c, sn.g(0), sn.edge(0), T1)
-    poly_bar(c, xt, sn.g(0), T1)
+    poly_col(c, gx("TG2"), n.edge(G["TG2"]), T1)
+    poly_bar(c, xt, gx("TG2"), T1)
     gpc(c, xt, T1)
     clock_mcon(c, xt, T1)
-    poly_col(c, sp.g(0), T3, sp.edge(0))
-    poly_bar(c, xt, sp.g(0), T3)
+    poly_col(c, gx("TG2"), ye, pT.edge(G["TG2"] - oT))
+    poly_bar(c, xt, gx("TG2"), T3)
     gpc(c, xt, T3)
     clock_mcon(c, xt, T3)
-    # g1 (F2 clock): n CKB jogs left under the s strip into TG2's p gate;
-    #                p CK jogs right into the wide x2 to its contact on T1
-    poly_col(c, sn.g(1), sn.edge(1), ye + PW)
-    poly_bar(c, sp.g(0), sn.g(1), ye)
-    poly_col(c, sp.g(0), ye, T3)
-    xk = sn.g(1) + du(0.46)
-    poly_col(c, sp.g(1), yf - PW, sp.edge(1))
-    poly_bar(c, sp.g(1), xk, yf)
+    # ---- F2C: n CKB jogs left under the s strip into TG2's p gate; p CK jogs right ----
+    poly_col(c, gx("F2C"), n.edge(G["F2C"]), ye + PW)
+    poly_bar(c, gx("TG2"), gx("F2C"), ye)
+    xk = gx("F2C") + du(0.46)
+    poly_col(c, gx("F2C"), yf - PW, pT.edge(G["F2C"] - oT))
+    poly_bar(c, gx("F2C"), xk, yf)
     poly_col(c, xk, T1, yf)
     gpc(c, xk, T1)
     clock_mcon(c, xk, T1)
-    # g2 (F2 data, Q): shared poly, contact on T2; Q runs on li1 along T2 from its strip
-    poly_col(c, sn.g(2), sn.edge(2), sp.edge(2))
-    gpc(c, sn.g(2), T2)
-    hstrip(c, T2, sn.g(2), qs[0])
-    # output gates (s): shared polys tied along T3... contact left of the first one, over
-    # the supply column; s runs on li1 along T3 from its strip
+    # ---- F2D (Q): contact on T2 (T1 in the reset variant, T2 carries the RB contacts);
+    #      Q along that track from its strip ----
+    tq = T2 if not reset else T1
+    poly_col(c, gx("F2D"), n.edge(G["F2D"]), pT.edge(G["F2D"] - oT))
+    gpc(c, gx("F2D"), tq)
+    hstrip(c, tq, gx("F2D"), qs[0])
+    # ---- I3 (s): contact on T3 left of the first output gate; s along T3 ----
+    pO = psegs[-1]
+    oO = 0 if not reset else G["I3"]
     for k in range(sz.out_fingers):
-        poly_col(c, sn.g(3 + k), sn.edge(3 + k), sp.edge(3 + k))
-    xo = sn.g(2) + 2 * PAD_X + du(0.21)      # clear of the F2 data contact on T2
+        nm = names[G["I3"] + k]
+        poly_col(c, gx(nm), n.edge(G[nm]), pO.edge(G[nm] - oO))
+    if not reset:
+        xo = gx("F2D") + 2 * PAD_X + du(0.21)         # clear of the F2D contact on T2
+    else:
+        xo = gx("I3") - PAD_X - PW                    # flush against the gate
     gpc(c, xo, T3)
-    poly_bar(c, xo, sn.g(2 + sz.out_fingers), T3)
+    poly_bar(c, xo, n.g(G["I3"] + sz.out_fingers - 1), T3)
     hstrip(c, T3, xs, xo)
-    return {"xD": xD, "xQ": qs[0], "xQs": qs, "x1": sn.x1, "x0": x0}
+    return {"xD": xD, "xQ": qs[0], "xQs": qs, "x1": n.x1, "x0": x0, "rb": rb}
 
 
 def _widen(seq: list, i: int, extra: int) -> list:

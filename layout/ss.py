@@ -20,6 +20,7 @@ from __future__ import annotations
 
 from layout.geom import Cell, du
 from layout.draw import (frame, chain, Gate, pcon, pin, vstrip, hstrip, join_gates, mcon, m1,
+                         aligned_chain,
                          dry_chain, x0_on_track,
                          track_x, SITE)
 from layout import rules as R
@@ -29,49 +30,73 @@ Y_S1 = du(1.24)       # stage-one poly contacts (vertical pads)
 H = R.LI_W // 2
 
 
-def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1) -> Cell:
+def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1, fingers: int = 4) -> Cell:
+    """fingers: MN1 fingers (even).  An lvt input stands 0.135 off the row's diffusion
+    edge (W 0.515 a finger), so its LVTN stays 0.19 inside the cell and a flipped row's
+    LVTN 0.38 away."""
+    if fingers % 2:
+        raise ValueError("MN1 fingers must be even (VGND contacts at both ends)")
     c = Cell(name)
+    lvt_in = input_dev.endswith("lvt")
     lvt: list = []
-    # --- MD at the left edge: VPWR | MD | VV --------------------------------------
+    # --- MD, two fingers at the left edge: VPWR | MD | VV | MD | VPWR ----------------
     x0 = du(0.195)  # keeps the MD poly contact's npc 0.135 inside the cell edge (npc.2)
-    md = chain(c, "n", x0, ["c", Gate(0.42, net="VPWR"), "c"])
-    x_vpwr, x_vv_md = md.c(0), md.c(1)
-    vstrip(c, x_vpwr, md.contacts[0][1], du(2.72))                     # drain to the VPWR rail
-    pcon(c, x_vpwr, Y_S1)                                                # gate on the drain strip
-    c.add("poly", x_vpwr, Y_S1 - R.POLY_W // 2, md.gates[0][1], Y_S1 + R.POLY_W // 2)
-    c.add("poly", md.gates[0][0], md.edge(0), md.gates[0][1], Y_S1 + R.POLY_W // 2)
-    # --- stage one + inverter 2 ------------------------------------------------------
+    md = chain(c, "n", x0, ["c", Gate(0.65, net="VPWR"), "c", Gate(0.65, net="VPWR"), "c"])
+    x_vv_md = md.c(1)
+    for k, gi in ((0, 0), (2, 1)):  # drains to the VPWR rail; each gate's contact on its drain
+        x_vpwr = md.c(k)
+        vstrip(c, x_vpwr, md.contacts[k][1], du(2.72))
+        pcon(c, x_vpwr, Y_S1)
+        c.add("poly", min(x_vpwr, md.g(gi)), Y_S1 - R.POLY_W // 2, max(x_vpwr, md.g(gi)),
+              Y_S1 + R.POLY_W // 2)
+        c.add("poly", md.gates[gi][0], md.edge(gi), md.gates[gi][1], Y_S1 + R.POLY_W // 2)
+    # --- stage one (MN1 fingers, MP1) + inverter 2 (MN2, MP2) ------------------------
+    #   n: VGND A n1 A VGND ... A VGND(wide) n1 n2      p (over the last A gate on):
+    #                                 n1 A VV(wide) n1 n2
     # the A contact sits over the first VGND contact, on an li1 track
     s1x0 = md.x1 + R.DIFF_SP
     xa = track_x((s1x0 + R.DIFF_ENC + H - du(0.23) + SITE - 1) // SITE)
     s1x0 = xa - R.DIFF_ENC - H
     wide = ("c", du(0.32))
-    g_in = lambda: Gate(0.65, dev=input_dev, net="A")
-    n = chain(c, "n", s1x0, ["c", g_in(), "c", g_in(), wide, Gate(0.42, net="n1"), "c"], lvt_hint=lvt)
-    sp = 0.055 if input_dev.endswith("lvt") else 0.0   # align MP1 with an lvt MN1a
-    p = chain(c, "p", n.c(1) - R.DIFF_ENC - H,
-              ["c", Gate(0.42, net="A", licon_sp=sp), wide, Gate(0.42, net="n1"), "c"])
-    join_gates(c, n, 1, p, 0)
-    join_gates(c, n, 2, p, 1)
-    # A: poly contact over the VGND contact, poly along the middle to both A gates
+    win = 0.515 if lvt_in else 0.65   # lvt: top edge where the 0.65 devices end
+    seq = ["c"]
+    for k in range(fingers):
+        seq += [Gate(win, dev=input_dev, net="A"), "c" if k < fingers - 1 else wide]
+    seq += [Gate(0.42, net="n1"), "c"]
+    n = chain(c, "n", s1x0, seq, lvt_hint=lvt, inset=du(0.135) if lvt_in else 0)
+    kl = fingers - 1                                                    # the last A gate
+    sp = 0.055 if lvt_in else 0.0                                       # align MP1 with lvt
+    p = aligned_chain(c, "p", n, kl, ["c", Gate(0.42, net="A", licon_sp=sp), "c",
+                                      Gate(0.42, net="n1"), "c"])
+    join_gates(c, n, kl, p, 0)
+    join_gates(c, n, fingers, p, 1)
+    # A: poly contact over the first VGND contact, poly along the middle to every A gate
     pad_a = pcon(c, xa, Y_S1)
     c.add("poly", xa, Y_S1 - du(0.165), n.gates[0][1], Y_S1 + du(0.165))  # pad joins gate 0 flush
-    c.add("poly", xa, Y_S1 - R.POLY_W // 2, n.gates[1][1], Y_S1 + R.POLY_W // 2)
-    c.add("poly", n.gates[0][0], n.edge(0), n.gates[0][1], Y_S1 + R.POLY_W // 2)
-    vstrip(c, n.c(0), 0, n.contacts[0][2])                               # VGND
-    vstrip(c, n.c(2), 0, n.contacts[2][2])                               # VGND
-    x_n1, x_n2 = n.c(1), n.c(3)
-    vstrip(c, x_n1, n.contacts[1][1], p.contacts[0][2])                  # n1
-    vstrip(c, x_n2, n.contacts[3][1], p.contacts[2][2])                  # n2
-    xg = n.gates[2][0] - H + du(0.02)                                    # n1 to inverter 2
+    c.add("poly", xa, Y_S1 - R.POLY_W // 2, n.gates[kl][1], Y_S1 + R.POLY_W // 2)
+    for k in range(kl):
+        c.add("poly", n.gates[k][0], n.edge(k), n.gates[k][1], Y_S1 + R.POLY_W // 2)
+    for k in range(0, fingers + 1, 2):                                  # VGND
+        vstrip(c, n.c(k), 0, n.contacts[k][2])
+    x_n1, x_n2 = n.c(fingers - 1), n.c(fingers + 1)
+    for k in range(1, fingers, 2):                                      # n1 fingers up to Y_S1
+        vstrip(c, n.c(k), n.contacts[k][1], Y_S1 + H)
+    vstrip(c, x_n1, n.contacts[fingers - 1][1], p.contacts[0][2])       # n1 up to MP1
+    vstrip(c, x_n2, n.contacts[fingers + 1][1], p.contacts[2][2])       # n2
+    xg = n.gates[fingers][0] - H + du(0.02)                             # n1 to inverter 2
     pcon(c, xg, Y_S1)
-    c.add("poly", xg, Y_S1 - R.POLY_W // 2, n.gates[2][1], Y_S1 + R.POLY_W // 2)
-    hstrip(c, Y_S1, x_n1, xg)
+    c.add("poly", xg, Y_S1 - R.POLY_W // 2, n.gates[fingers][1], Y_S1 + R.POLY_W // 2)
+    hstrip(c, Y_S1, n.c(1), xg)                                         # joins the n1 fingers
     x_vv = p.c(1)
     # VV: MD's source up on met1, along E to the stage-one VV contact
     mcon(c, x_vv_md, du(0.51))
     m1(c, (x_vv_md, du(0.51)), (x_vv_md, Y_E), (x_vv, Y_E))
     mcon(c, x_vv, Y_E)
+    if lvt_in:  # one LVTN rectangle over the lvt fingers, 0.18 around them (lvtn rules)
+        g0, g1 = n.gates[0], n.gates[kl]
+        lvt_box = (g0[0] - du(0.18), n.base - du(0.18), g1[1] + du(0.18), n.base + du(win) + du(0.18))
+    else:
+        lvt_box = None
     # --- second stage: DCVS with long cross-coupled pfets --------------------------
     s2x0 = n.x1 + R.DIFF_SP
     slot = 1.0
@@ -143,7 +168,7 @@ def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1) -> Cell:
     if len(xs_x) > 1:  # output fingers joined on li1 across the middle of the row
         hstrip(c, Y_C, xs_x[0], xs_x[-1])
     width = ((on.x1 + du(0.135)) + SITE - 1) // SITE
-    frame(c, width)
+    frame(c, width, lvt_boxes=[lvt_box] if lvt_box else ())
     pin(c, "A", pad_a, "input")
     xx = xs_x[0]
     pin(c, "X", (xx - H, on.contacts[1][1], xx + H, op.contacts[1][2]), "output")

@@ -14,7 +14,7 @@ from layout.flop import clock_buffer, flop, clock_lines, FlopSizes, T1, T3
 H = R.LI_W // 2
 
 
-def build(name: str, stages: int = 2, out_fingers: int = 1) -> Cell:
+def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False) -> Cell:
     c = Cell(name)
     # the CLK pin's contact on an li1 track
     probe = clock_buffer(Cell("probe"), 0)
@@ -22,10 +22,12 @@ def build(name: str, stages: int = 2, out_fingers: int = 1) -> Cell:
     flops = []
     for k in range(stages):
         sz = FlopSizes(out_fingers=out_fingers if k == stages - 1 else 1)
+        last = k == stages - 1
         if k == 0:
-            f = flop(c, cb["x1"], sz, ck_strip=cb["ck_x"])
+            f = flop(c, cb["x1"], sz, ck_strip=cb["ck_x"], d_on_track=True, q_on_track=last,
+                     reset=reset, rb_pin=reset)
         else:
-            f = flop(c, flops[-1]["x1"], sz, q_prev=flops[-1]["xQ"])
+            f = flop(c, flops[-1]["x1"], sz, q_prev=flops[-1]["xQ"], q_on_track=last, reset=reset)
         flops.append(f)
     clock_lines(c, cb["ckb_x"] - du(0.2), flops[-1]["x1"])
     width = -(-(flops[-1]["x1"] + du(0.135)) // SITE)
