@@ -188,7 +188,8 @@ def lef(cell: str, d: Path | None = None, commit: bool = True) -> dict:
     d = builddir(cell, d)
     if not (d / f"{cell}.mag").exists():
         raise BadInput(d / f"{cell}.mag", "layout not found (run `make cells` first)")
-    new = magic.lef_write(d, cell).read_text()
+    top, full = magic.lef_write(d, cell)
+    new = pins_on_layer(top.read_text(), full.read_text())
     dst = CELLS / cell / f"{cell}.lef"
     if commit:
         atomic_write(dst, new)
@@ -198,6 +199,79 @@ def lef(cell: str, d: Path | None = None, commit: bool = True) -> dict:
     r = {"cell": cell, "lef": str(dst), "equal_to_committed": same}
     save_step(cell, "lef", r, d)
     return r
+
+
+def _pin_blocks(lef: str) -> dict[str, dict[str, list[str]]]:
+    """{pin: {layer: [RECT lines]}} of the PORTs of a LEF macro."""
+    out, pin, layer, inport = {}, None, None, False
+    for line in lef.splitlines():
+        t = line.split()
+        if t[:1] == ["PIN"]:
+            pin, layer = t[1], None
+            out[pin] = {}
+        elif pin and t[:1] == ["PORT"]:
+            inport = True
+        elif pin and inport and t[:1] == ["LAYER"]:
+            layer = t[1]
+            out[pin].setdefault(layer, [])
+        elif pin and inport and t[:1] == ["RECT"]:
+            out[pin][layer].append(line.strip())
+        elif pin and inport and t == ["END"]:
+            inport = False
+        elif pin and t == ["END", pin]:
+            pin = None
+    return out
+
+
+def pins_on_layer(lef: str, full: str, layer: str = "li1") -> str:
+    """Magic's `lef write -toplayer` gives a signal pin whose net also runs on met1 inside
+    the cell (RESET_B) a met1 port.  The template puts every pin on li1, as the kit does:
+    such a pin's port becomes the whole li1 geometry of its net (read from the LEF written
+    with every layer, `full`), and its met1 moves to OBS."""
+    full_pins = _pin_blocks(full)
+    lines = lef.splitlines()
+    out, moved, taken, i = [], [], set(), 0
+    while i < len(lines):
+        t = lines[i].split()
+        if t[:1] == ["PIN"]:
+            name = t[1]
+            j = i
+            while lines[j].split() != ["END", name]:
+                j += 1
+            block = lines[i:j + 1]
+            signal = any(b.split()[:2] == ["USE", "SIGNAL"] for b in block)
+            layers = [b.split()[1] for b in block if b.split()[:1] == ["LAYER"]]
+            if signal and any(l != layer for l in layers) and full_pins.get(name, {}).get(layer):
+                ps = next(k for k, b in enumerate(block) if b.strip() == "PORT")
+                pe = next(k for k in range(ps + 1, len(block)) if block[k].strip() == "END")
+                cur = None
+                for b in block[ps + 1:pe]:
+                    if b.split()[:1] == ["LAYER"]:
+                        cur = b.split()[1]
+                    elif b.split()[:1] == ["RECT"]:
+                        moved.append((cur, b.strip()))
+                rects = full_pins[name][layer]
+                taken.update(rects)
+                block = (block[:ps + 1] + [f"      LAYER {layer} ;"] + [f"        {r}" for r in rects]
+                         + block[pe:])
+            out += block
+            i = j + 1
+            continue
+        out.append(lines[i])
+        i += 1
+    if not moved:
+        return lef
+    k = next(k for k, l in enumerate(out) if l.strip() == "OBS")
+    e = next(j for j in range(k + 1, len(out)) if out[j].strip() == "END")
+    obs = [l for l in out[k + 1:e] if l.strip() not in taken]
+    by_layer: dict[str, list[str]] = {}
+    for lay, r in moved:
+        by_layer.setdefault(lay, []).append(r)
+    for lay in sorted(by_layer):
+        obs.append(f"      LAYER {lay} ;")
+        obs += [f"        {r}" for r in by_layer[lay]]
+    out = out[:k + 1] + obs + out[e:]
+    return "\n".join(out) + ("\n" if lef.endswith("\n") else "")
 
 
 def check_cdl(cdl: Path, cell: str) -> None:

@@ -59,15 +59,18 @@ def gpc(c: Cell, x: int, y: int) -> tuple[int, int, int, int]:
 
 
 def clock_mcon(c: Cell, x: int, y: int) -> None:
-    """mcon on a poly contact's li1 pad, tied into a clock line on met1."""
+    """mcon on a poly contact's li1 pad, tied into a met1 line along its track (with its
+    own 0.29 x 0.23 met1 pad, for lines narrower than the pad)."""
     h = R.MCON // 2
     c.add("viali", x - h, y - h, x + h, y + h)
+    c.add("metal1", x - h - R.M1_ENC_END, y - h - R.M1_ENC, x + h + R.M1_ENC_END, y + h + R.M1_ENC)
 
 
-def clock_lines(c: Cell, x1: int, x2: int) -> None:
-    """CK along T1 and CKB along T3, met1 0.23 wide, from x1 to x2."""
+def clock_lines(c: Cell, x1: int, x2: int, w: int = CLK_W) -> None:
+    """CK along T1 and CKB along T3 on met1, from x1 to x2 (0.14 wide where the reset
+    line runs along T2 between them, 0.23 otherwise)."""
     for y in (T1, T3):
-        c.add("metal1", x1, y - CLK_W // 2, x2, y + CLK_W // 2)
+        c.add("metal1", x1, y - w // 2, x2, y + w // 2)
 
 
 def clock_buffer(c: Cell, x0: int) -> dict:
@@ -117,14 +120,13 @@ def _contact(ch, x: int) -> tuple[int, int, int]:
 
 def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
          q_prev: int | None = None, reset: bool = False, d_on_track: bool = False,
-         q_on_track: bool = False, rb_pin: bool = False) -> dict:
+         q_on_track: bool = False) -> dict:
     """One flop (reset=True: the active-low reset variant).  TG1's pfet CK contact:
     ck_strip: on the clock buffer's CK strip (x given), the D strip 0.17 clear of it;
     q_prev:   D is the previous flop's Q (x of its strip), joined in the n and p rows,
               with no strip of its own; the CK contact sits between that Q strip and TG1;
     neither:  the contact stands alone left of the D strip, from x0.
-    d_on_track / q_on_track put the D / Q strip on an li1 track (for pins);
-    rb_pin puts the master's RESET_B contact within reach of a track (the pin).
+    d_on_track / q_on_track put the D / Q strip on an li1 track (for pins).
 
     Reset variant: I1 becomes NAND(m, RESET_B) (an RB nfet in series, an RB pfet pulling
     mb up) and F2 gets an RB nfet in series with a pfet pulling s up, so RESET_B low gives
@@ -172,12 +174,6 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
             if i < len(names):
                 out.append(g(wn, nets_n[i]))
         return out
-    if rb_pin and reset:   # the master's RB contact (pad centre G_RBM - 0.24) near a track
-        probe = dry_chain("n", seq_n(nodes))
-        xr = mx0 + probe.g(G["RBM"]) - du(0.24)
-        d = snap_up(xr)
-        if d > du(0.08):   # the pad's li1 (0.33) holds an mcon within 0.08 of its centre
-            nodes[4] = ("s", nodes[4][1] + d)
     if q_on_track:
         probe = dry_chain("n", seq_n(nodes))
         dq = snap_up(mx0 + probe.nodes[iq][1])
@@ -238,7 +234,7 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
         up(nx(ivgb))
     else:
         up(p1.nodes[-1][1])                           # VPWRa
-        up(p2.nodes[2][1])                            # VPWRb
+        up(p2.nodes[1][1])                            # VPWRb
         up(p2.nodes[5][1])                            # VPWRc
         up(p3.nodes[0][1])                            # VPWRd
         for xx in (p2.nodes[0][1], p2.nodes[-1][1]):  # mb2 and sP: down to their T3 runs

@@ -9,7 +9,7 @@ from __future__ import annotations
 from layout.geom import Cell, du
 from layout.draw import frame, pin, SITE, track_x, x0_on_track
 from layout import rules as R
-from layout.flop import clock_buffer, flop, clock_lines, FlopSizes, T1, T3
+from layout.flop import clock_buffer, flop, clock_lines, clock_mcon, FlopSizes, T1, T2, T3
 
 H = R.LI_W // 2
 
@@ -25,16 +25,32 @@ def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False)
         last = k == stages - 1
         if k == 0:
             f = flop(c, cb["x1"], sz, ck_strip=cb["ck_x"], d_on_track=True, q_on_track=last,
-                     reset=reset, rb_pin=reset)
+                     reset=reset)
         else:
             f = flop(c, flops[-1]["x1"], sz, q_prev=flops[-1]["xQ"], q_on_track=last, reset=reset)
         flops.append(f)
-    clock_lines(c, cb["ckb_x"] - du(0.2), flops[-1]["x1"])
-    width = -(-(flops[-1]["x1"] + du(0.135)) // SITE)
+    right = flops[-1]["x1"]
+    if reset:
+        # RESET_B on met1 along T2 between the clock lines (narrowed to 0.14) to its pin:
+        # an li1 strip on the next track right of Q, reaching up to the 1.87 row, where
+        # the router's via clears every met1 of the cell
+        clock_lines(c, cb["ckb_x"] - du(0.2), right, R.M1_W)
+        rbs = [x for f in flops for x in f["rb"]]
+        x_rb = flops[-1]["xQ"] + SITE
+        c.add("metal1", rbs[0] - du(0.145), T2 - R.M1_W // 2, x_rb, T2 + R.M1_W // 2)
+        rb_pad = (x_rb - H, T2 - H, x_rb + H, du(1.87) + H)
+        c.add("locali", *rb_pad)
+        clock_mcon(c, x_rb, T2)
+        right = x_rb + H + R.LI_SP // 2
+    else:
+        clock_lines(c, cb["ckb_x"] - du(0.2), right)
+    width = -(-(max(right, flops[-1]["x1"] + du(0.135))) // SITE)
     frame(c, width)
     pin(c, "CLK", cb["clk_pad"], "input")
     xd = flops[0]["xD"]
     pin(c, "D", (xd - H, du(0.4), xd + H, du(2.3)), "input")
     xq = flops[-1]["xQ"]
     pin(c, "Q", (xq - H, du(0.4), xq + H, du(2.3)), "output")
+    if reset:
+        pin(c, "RESET_B", rb_pad, "input")
     return c

@@ -51,3 +51,22 @@ def test_bad_generator_input_names_the_file(tmp_path, monkeypatch):
     with pytest.raises(model.BadInput) as e:
         flow.load_generator("broken_1")
     assert "broken_1/gen.py" in str(e.value)
+
+
+def test_pin_moved_to_li1():
+    """A pin port that Magic wrote on met1 becomes the li1 geometry of its net (from the
+    all-layer LEF); the met1 goes to OBS and the li1 leaves OBS."""
+    top = ("  PIN R\n    USE SIGNAL ;\n    PORT\n      LAYER met1 ;\n"
+           "        RECT 0.000 0.000 1.000 0.140 ;\n    END\n  END R\n"
+           "  OBS\n      LAYER li1 ;\n        RECT 0.000 0.000 0.170 0.500 ;\n"
+           "        RECT 2.000 0.000 2.170 0.500 ;\n  END\n")
+    full = ("  PIN R\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n"
+            "        RECT 0.000 0.000 0.170 0.500 ;\n      LAYER met1 ;\n"
+            "        RECT 0.000 0.000 1.000 0.140 ;\n    END\n  END R\n")
+    out = flow.pins_on_layer(top, full)
+    pin = out[:out.index("END R")]
+    obs = out[out.index("OBS"):]
+    assert "LAYER li1" in pin and "RECT 0.000 0.000 0.170 0.500" in pin and "met1" not in pin
+    assert "RECT 0.000 0.000 1.000 0.140" in obs and "0.170 0.500" not in obs
+    assert "RECT 2.000 0.000 2.170 0.500" in obs          # other li1 stays obstruction
+    assert flow.pins_on_layer(out, full) == out           # an li1 pin is left as it is

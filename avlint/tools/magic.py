@@ -129,6 +129,9 @@ ext2spice -o {cell}.pex.spice
     return out
 
 
-def lef_write(workdir: Path, cell: str) -> Path:
-    run_tcl(workdir, "lef", f"drc off\nload {cell}\nselect top cell\nlef write {cell}.lef -toplayer")
-    return Path(workdir) / f"{cell}.lef"
+def lef_write(workdir: Path, cell: str) -> tuple[Path, Path]:
+    """<cell>.lef with -toplayer (the kit's shape) and <cell>.full.lef with every layer of
+    each pin (where a pin's li1 geometry can be read when its net also runs on met1)."""
+    run_tcl(workdir, "lef", f"drc off\nload {cell}\nselect top cell\nlef write {cell}.lef -toplayer\n"
+                            f"lef write {cell}.full.lef")
+    return Path(workdir) / f"{cell}.lef", Path(workdir) / f"{cell}.full.lef"
