@@ -108,8 +108,11 @@ H = 544
 def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, tuple[Path, list]]:
     """Write the two DRC contexts as .mag next to the cell:
     <cell>_taps: tap | cell | tap
-    <cell>_array: row 1  the cell beside itself both ways (N|N, N|FN, FN|N), beside inv_1
-                         and dfxtp_1 on both of its edges, taps between groups
+    <cell>_array: row 1  groups between taps: the cell beside itself both ways (N|N, N|FN,
+                         FN|N), beside inv_1 and dfxtp_1 on both of its edges; a group
+                         wider than the flow's tap gap (2 x tap_distance) cannot occur in
+                         a real row and is left out (a wide cell then meets its mirror
+                         across the flipped rows only)
                   rows 2 and 3  the same row flipped (FS) above and below, sharing the
                          VPWR rail with row 1 above and the VGND rail below."""
     d = builddir(cell, d)
@@ -123,16 +126,16 @@ def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, tuple[Path
 
     t, c, cf = (TAP, tw, "N"), (cell, width, "N"), (cell, width, "FN")
     inv, dff = (INV, kit_width(INV), "N"), (DFF, kit_width(DFF), "N")
-    # taps close enough for the kit's latch-up rule (at most two cells between taps).  The
-    # flow places a tap every 2 x tap_distance along a row (ORFS sky130hd tapcell,
-    # checkerboard), so two cells wider together than that gap never abut in a real row:
-    # such a cell meets its mirror across the flipped rows and its kit neighbours only.
+    # The flow places a tap every 2 x tap_distance along a row (ORFS sky130hd tapcell,
+    # checkerboard), so cells wider together than that gap never abut in a real row.
     from avlint.model import load_template
     pitch = 2 * load_template()["policy"]["tap_distance"] * 200 - tw
-    if 2 * width <= pitch:
-        row = [t, c, c, t, c, cf, t, cf, c, t, inv, c, dff, t, inv, cf, t]
-    else:
-        row = [t, inv, c, inv, t, dff, cf, t, cf, dff, t]
+    groups = [[c, c], [c, cf], [cf, c], [inv, c, dff], [inv, cf], [c, inv], [dff, c],
+              [cf, dff], [c], [cf]]
+    row = [t]
+    for grp in groups:   # every group that fits between two of the flow's taps
+        if sum(w for _, w, _ in grp) <= pitch:
+            row += grp + [t]
     arr = Cell(f"{cell}_array")
     for r, (yoff, flip) in enumerate(((0, False), (H, True), (-H, True))):
         x = 0
