@@ -18,11 +18,14 @@ bisections of all cells and kinds advance together, one transient per step:
 
     sr / sf   setup, D rises / falls once, `o` before the capture edge (o > 0: D first)
     hr / hf   hold, D rises / falls `h` after the capture edge (after a change to the
-              opposite value period/4 before it, so Q makes a transition to time)
+              opposite value flush_period/2 before it, so Q makes a transition to time)
     mr / mf   metastability, D rises / falls once, `o` before the capture edge
 
 Criteria
-  clock-to-Q   sr/sf (and hr/hf) with the D edge period/4 away from the CLK edge.
+  clock-to-Q   sr/sf (and hr/hf) with the D edge flush_period/2 away from the CLK edge.
+  CLK          N edges at flush_period (they set the old value), then edges at period:
+               the capture edge's high phase (period/2) is the time a metastable master
+               has to resolve.
   setup        smallest o at which Q takes the new value at the check time (just before
                CLK falls after the edge that shows it) with clock-to-Q <= (1 + pushout)
                x the clock-to-Q above; pushout 10 %.  Bisection to 0.1 ps.
@@ -31,7 +34,9 @@ Criteria
   t_meta       the offset o at which the first stage stops resolving to the new value:
                bisection (new vs old at the check time) down to meta_res_s (1e-19 s).
   tau          mr/mf run at o = t_meta + d and t_meta - d, d log spaced from d_min_s to
-               d_max_s.  On the new side (d > 0) the resolution time is clock-to-Q
+               d_max_s, in a second circuit (only mr/mf, 1 ps time step; the coarse
+               t_meta of the first circuit is widened by 2 ps and re-bisected there, so
+               t_meta and the samples share numerics).  On the new side (d > 0) the resolution time is clock-to-Q
                (50 % of Q, from the capture edge, last crossing; for N > 1 Q comes an
                edge later, so a `probe` inside the first stage is needed: see below).
                With `probe` (a node of the first stage's master latch, e.g. mb) its
@@ -244,28 +249,50 @@ class FlopSession:
         from .tools.libngspice import Session
         cn = corners()[corner]
         self.corner, self.cfg, self.cells = corner, cfg, cells
+        self.lib, self.temp = cn["lib"], cn["temp"]
         self.vdd = cn["vdd"]
         self.T = cfg["period_ns"] * 1e-9
+        self.Tf = cfg["flush_period_ns"] * 1e-9
+        self.far = self.Tf / 2
         self.tr = cfg["slew_ps"] * 1e-12 / 0.6
         self.first = cfg["first_edge_ns"] * 1e-9
         self.N = max(c.stages for c in cells)
         self.Ec = self.edge50(self.N)                       # capture edge (all cells)
         self.end = self.edge50(2 * self.N - 1) + self.T / 2 - self.tr / 2 - 5e-12
-        self.inst = {}
+        self.wd = BUILD / "sim" / f"{tag}_{corner}"
+        self.wd.mkdir(parents=True, exist_ok=True)
+        init = ngspice.models().parent / "spinit"
+        if init.exists():
+            (self.wd / ".spiceinit").write_text(init.read_text())
+        self.s = Session(self.wd)
+        self.runs = 0
+        self.loaded = None
+
+    def clock(self) -> str:
+        """PWL CLK: N flush edges at flush_period, then edges at period (long high phase)."""
+        pts, v, tr = [(0.0, 0.0)], self.vdd, self.tr
+        for j in range(2 * self.N):
+            S = self.edge50(j) - tr / 2
+            H = (self.Tf if j < self.N else self.T) / 2
+            pts += [(S, 0.0), (S + tr, v), (S + H, v), (S + H + tr, 0.0)]
+        return "PWL(" + " ".join(f"{_g(t)} {x}" for t, x in pts) + ")"
+
+    def load(self, kinds: tuple, max_step_ps: float) -> None:
+        """(Re)load the circuit with instances of `kinds` for every cell."""
+        cfg = self.cfg
         tpl = (BENCHES / "flop_inst.spice").read_text()
         seen = set()
-        out = [f"* flop benches at {corner}", f".lib {ngspice.models()} {cn['lib']}",
-               f".temp {cn['temp']}",
+        out = [f"* flop benches at {self.corner}: {' '.join(kinds)}",
+               f".lib {ngspice.models()} {self.lib}", f".temp {self.temp}",
                f".option reltol={cfg['reltol']} abstol={cfg['abstol']} vntol={cfg['vntol']}",
                ngspice.kit_subckt(cfg["load_cell"]),
-               f"Vdd vdd 0 {self.vdd}",
-               f"Vclk clk 0 PULSE(0 {self.vdd} {_g(self.first)} {_g(self.tr)} {_g(self.tr)} "
-               f"{_g(self.T / 2 - self.tr)} {_g(self.T)})"]
-        for ci, c in enumerate(cells):
+               f"Vdd vdd 0 {self.vdd}", f"Vclk clk 0 {self.clock()}"]
+        self.inst = {}
+        for ci, c in enumerate(self.cells):
             if c.subckt not in seen:
                 out.append(c.text)
                 seen.add(c.subckt)
-            for k in KINDS:
+            for k in kinds:
                 i = f"f{ci}{k}"
                 self.inst[(c.name, k)] = i
                 nets = {"CLK": "clk", "D": f"d_{i}", "Q": f"q_{i}", "RESET_B": "vdd",
@@ -274,22 +301,22 @@ class FlopSession:
                                   for n in range(cfg["load_count"]))
                 out.append(tpl.format(cell=c.name, inst=i, kind=k, ports=c.connect(nets),
                                       subckt=c.subckt, loads=loads,
-                                      pulse=self.pulse(c, k, self.T / 4)))
+                                      pulse=self.pulse(c, k, self.far)))
         out.append(".end")
-        self.text = "\n".join(out) + "\n"
-        wd = BUILD / "sim" / f"{tag}_{corner}"
-        wd.mkdir(parents=True, exist_ok=True)
-        (wd / "circuit.spice").write_text(self.text)
-        init = ngspice.models().parent / "spinit"
-        if init.exists():
-            (wd / ".spiceinit").write_text(init.read_text())
-        self.s = Session(wd)
-        self.s.load(self.text)
-        self.runs = 0
+        text = "\n".join(out) + "\n"
+        tag = "_".join(kinds)
+        (self.wd / f"circuit_{tag}.spice").write_text(text)
+        if self.loaded:
+            self.s.cmd("remcirc")
+        self.s.load(text)
+        self.loaded = kinds
+        self.max_step = max_step_ps * 1e-12
 
     def edge50(self, j: int) -> float:
         """50 % time of the j-th rising CLK edge (j = 0 first)."""
-        return self.first + j * self.T + self.tr / 2
+        if j <= self.N:
+            return self.first + j * self.Tf + self.tr / 2
+        return self.first + self.N * self.Tf + (j - self.N) * self.T + self.tr / 2
 
     def eq(self, c: FlopCell) -> float:
         """CLK edge after which Q shows the value captured at the capture edge."""
@@ -302,7 +329,7 @@ class FlopSession:
             t = self.Ec - x - tr / 2
             return f"{lo} {hi} {_g(t)} {_g(tr)} {_g(tr)} 1e-6 2e-6"
         # hold: D at the opposite value from period/4 before, then the edge x after
-        tA = self.Ec - self.T / 4 - tr / 2
+        tA = self.Ec - self.far - tr / 2
         pw = self.Ec + x - tr / 2 - tA - tr
         return f"{hi} {lo} {_g(tA)} {_g(tr)} {_g(tr)} {_g(pw)} 2e-6"
 
@@ -314,7 +341,7 @@ class FlopSession:
         cmap = {c.name: c for c in self.cells}
         for key, x in values.items():
             self.s.cmd(f"alter @v{self.inst[key]}d[pulse] = [ {self.pulse(cmap[key[0]], key[1], x)} ]")
-        step = self.cfg["max_step_ps"] * 1e-12
+        step = self.max_step
         self.s.cmd(f"tran {_g(step)} {_g(self.end)} 0 {_g(step)}")
         self.runs += 1
         lines = []
@@ -357,26 +384,30 @@ class FlopSession:
 
 
 def characterise(sess: FlopSession) -> dict[str, dict]:
-    """Every bench of one corner; returns {cell name: result}."""
-    cfg, T = sess.cfg, sess.T
+    """Every bench of one corner; returns {cell name: result}.
+
+    Phase 1 (all six kinds, max_step_ps): clock-to-Q, setup, hold and a coarse bisection
+    of t_meta to meta_coarse_ps.  Phase 2 (only mr/mf, meta_max_step_ps, a second
+    circuit in the same session): the bracket is widened by meta_widen_ps and checked,
+    bisected to meta_res_s, then sampled at t_meta +- d (the old side only with a probe).
+    t_meta and the samples come from the same circuit and time step."""
+    cfg = sess.cfg
     names = [c.name for c in sess.cells]
-    far = T / 4
+    far = sess.far
+    sess.load(KINDS, cfg["max_step_ps"])
     allk = [(n, k) for n in names for k in KINDS]
     ref = sess.run({key: far for key in allk}, extra=True)
-    # the failing ends of the brackets: D a quarter period after the edge (s, m), the
-    # hold pulse's second edge 1/4 - 0.5 ns before the edge (h)
-    lo_s, lo_h = -T / 4, -T / 4 + 0.5e-9
+    # the failing ends of the brackets: D `far` after the edge (s, m); the hold pulse
+    # back to its first value 0.25 ns after leaving it, before the edge (h)
+    lo_s, lo_h = -far, -far + 0.25e-9
     chk = sess.run({(n, k): (lo_h if k[0] == "h" else lo_s) for n, k in allk})
     bis, valid = {}, {}
     for key in allk:
         r0 = ref[key]
-        ok_ref = r0["qnew"] and r0["tq"] is not None
-        ok_lo = not chk[key]["qnew"]
-        valid[key] = ok_ref and ok_lo
+        valid[key] = r0["qnew"] and r0["tq"] is not None and not chk[key]["qnew"]
         if valid[key]:
             bis[key] = Bisector(passing=far, failing=lo_h if key[1][0] == "h" else lo_s)
     res_c = cfg["constraint_res_ps"] * 1e-12
-    res_m = cfg["meta_res_s"]
     lim = 1 + cfg["pushout"]
 
     def passes(key, m):
@@ -384,27 +415,46 @@ def characterise(sess: FlopSession) -> dict[str, dict]:
             return m["qnew"]
         return m["qnew"] and m["tq"] is not None and m["tq"] <= lim * ref[key]["tq"]
 
-    def res_of(key):
-        return res_m if key[1][0] == "m" else res_c
+    def bisect_all(bis, res_of):
+        while True:
+            act = {k: b for k, b in bis.items() if not b.done(res_of(k))}
+            if not act:
+                return
+            out = sess.run({k: b.mid() for k, b in act.items()})
+            for k, b in act.items():
+                b.update(out[k]["x"], passes(k, out[k]))
 
-    while True:
-        act = {k: b for k, b in bis.items() if not b.done(res_of(k))}
-        if not act:
-            break
-        out = sess.run({k: b.mid() for k, b in act.items()})
-        for k, b in act.items():
-            b.update(out[k]["x"], passes(k, out[k]))
-    # metastability samples
+    bisect_all(bis, lambda k: cfg["meta_coarse_ps"] * 1e-12 if k[1][0] == "m" else res_c)
+    # phase 2: metastability, its own circuit (mr, mf only) and time step
+    mk = [k for k in bis if k[1][0] == "m"]
+    w = cfg["meta_widen_ps"] * 1e-12
+    sess.load(("mr", "mf"), cfg["meta_max_step_ps"])
+    fine = {k: Bisector(passing=bis[k].passing + w, failing=bis[k].failing - w) for k in mk}
+    o1 = sess.run({k: b.passing for k, b in fine.items()})
+    o2 = sess.run({k: b.failing for k, b in fine.items()})
+    for k in list(fine):
+        if not (o1[k]["qnew"] and not o2[k]["qnew"]):
+            fine.pop(k)  # bracket lost in the finer circuit: widen meta_widen_ps
+    bisect_all(fine, lambda k: cfg["meta_res_s"])
+    for k, b in fine.items():
+        b.steps += bis[k].steps
+        bis[k] = b
+    for k in mk:
+        if k not in fine:
+            bis.pop(k)
+            valid[k] = False
     n = cfg["samples_per_side"]
     ds = np.logspace(math.log10(cfg["d_min_s"]), math.log10(cfg["d_max_s"]), n)
-    tmeta = {k: (bis[k].passing + bis[k].failing) / 2 for k in bis if k[1][0] == "m"}
+    tmeta = {k: (bis[k].passing + bis[k].failing) / 2 for k in fine}
+    cmap = {c.name: c for c in sess.cells}
     samples = {k: [] for k in tmeta}
     for d in ds:
         for side in (+1, -1):
-            if not tmeta:
-                break
-            out = sess.run({k: tmeta[k] + side * d for k in tmeta})
-            for k in tmeta:
+            ks = [k for k in tmeta if side > 0 or cmap[k[0]].probe]
+            if not ks:
+                continue
+            out = sess.run({k: tmeta[k] + side * d for k in ks})
+            for k in ks:
                 m = out[k]
                 samples[k].append({"d_s": float(side * d), "new": m["qnew"],
                                    "tcq_s": m["tq"] if (side > 0 and m["qnew"]) else None,
@@ -416,13 +466,16 @@ def characterise(sess: FlopSession) -> dict[str, dict]:
         r = {"cell": n_, "subckt": c.subckt, "corner": sess.corner, "vdd": sess.vdd,
              "stages": c.stages, "probe": c.probe,
              "bench": {"slew_20_80_ps": cfg["slew_ps"], "load": f"{cfg['load_count']} x {cfg['load_cell']}",
-                       "period_ns": cfg["period_ns"], "pushout": cfg["pushout"]},
+                       "period_ns": cfg["period_ns"], "flush_period_ns": cfg["flush_period_ns"],
+                       "pushout": cfg["pushout"], "max_step_ps": cfg["max_step_ps"],
+                       "meta_max_step_ps": cfg["meta_max_step_ps"]},
              "clk_q_rise_ns": _ns(g("sr")["tq"]), "clk_q_fall_ns": _ns(g("sf")["tq"]),
              "q_slew_rise_ns": _ns(g("sr").get("slew")), "q_slew_fall_ns": _ns(g("sf").get("slew")),
              "notes": []}
         for k in KINDS:
             if not valid[(n_, k)]:
-                r["notes"].append(f"{k}: bracket invalid (far offset failed or near offset passed)")
+                r["notes"].append(f"{k}: bracket invalid (far offset failed, near offset passed, "
+                                  "or the metastable bracket was lost in the fine circuit)")
         for lab, k in (("setup_rise_ns", "sr"), ("setup_fall_ns", "sf"),
                        ("hold_rise_ns", "hr"), ("hold_fall_ns", "hf")):
             b = bis.get((n_, k))

@@ -314,10 +314,9 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     for k in range(sz.out_fingers):
         nm = names[G["I3"] + k]
         poly_col(c, gx(nm), n.edge(G[nm]), pO.edge(G[nm] - oO))
-    if not reset:
-        xo = gx("F2D") + 2 * PAD_X + du(0.21)         # clear of the F2D contact on T2
-    else:
-        xo = gx("I3") - PAD_X - PW                    # flush against the gate
+    xo = gx("I3") - PAD_X - PW                        # flush against the gate...
+    if not reset:                                     # ...and clear of the F2D contact on T2
+        xo = max(xo, gx("F2D") + 2 * PAD_X + du(0.21))
     gpc(c, xo, T3)
     poly_bar(c, xo, n.g(G["I3"] + sz.out_fingers - 1), T3)
     hstrip(c, T3, xs, xo)

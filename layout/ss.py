@@ -31,16 +31,29 @@ H = R.LI_W // 2
 
 
 def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1, fingers: int = 4) -> Cell:
-    """fingers: MN1 fingers (even).  An lvt input stands 0.135 off the row's diffusion
-    edge (W 0.515 a finger), so its LVTN stays 0.19 inside the cell and a flipped row's
-    LVTN 0.38 away."""
+    """A converter cell: the block, its frame and its pins A and X."""
+    c = Cell(name)
+    b = block(c, du(0.195), input_dev=input_dev, drive=drive, fingers=fingers)
+    width = ((b["x1"] + du(0.135)) + SITE - 1) // SITE
+    frame(c, width, lvt_boxes=[b["lvt_box"]] if b["lvt_box"] else ())
+    pin(c, "A", b["pad_a"], "input")
+    pin(c, "X", b["x_pin"], "output")
+    return c
+
+
+def block(c: Cell, x0: int, *, input_dev: str = "nfet_01v8", drive: int = 1, fingers: int = 4,
+          x_on_track: bool = True) -> dict:
+    """The converter drawn from x0 (0.195 from a cell edge keeps the MD poly contact's
+    npc 0.135 inside the cell).  fingers: MN1 fingers (even).  An lvt input stands 0.135
+    off the row's diffusion edge (W 0.515 a finger), so its LVTN stays 0.19 inside the
+    cell and a flipped row's LVTN 0.38 away.  x_on_track puts the X strip on an li1
+    track (when X is a pin).  Returns the right diffusion edge, the X
+    strip, the A contact and the LVTN box."""
     if fingers % 2:
         raise ValueError("MN1 fingers must be even (VGND contacts at both ends)")
-    c = Cell(name)
     lvt_in = input_dev.endswith("lvt")
     lvt: list = []
     # --- MD, two fingers at the left edge: VPWR | MD | VV | MD | VPWR ----------------
-    x0 = du(0.195)  # keeps the MD poly contact's npc 0.135 inside the cell edge (npc.2)
     md = chain(c, "n", x0, ["c", Gate(0.65, net="VPWR"), "c", Gate(0.65, net="VPWR"), "c"])
     x_vv_md = md.c(1)
     for k, gi in ((0, 0), (2, 1)):  # drains to the VPWR rail; each gate's contact on its drain
@@ -144,7 +157,8 @@ def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1, fingers: i
         seq_n += [Gate(0.65, net="q"), "c"]
         seq_p += [Gate(1.0, net="q"), "c"]
     # the first X strip (the pin) on an li1 track
-    ox0 = x0_on_track(dry_chain("n", seq_n).c(1), dn.x1 + R.DIFF_SP)
+    ox0 = (x0_on_track(dry_chain("n", seq_n).c(1), dn.x1 + R.DIFF_SP) if x_on_track
+           else dn.x1 + R.DIFF_SP)
     on = chain(c, "n", ox0, seq_n)
     op = chain(c, "p", ox0, seq_p)
     for k in range(drive):
@@ -167,9 +181,6 @@ def build(name: str, *, input_dev: str = "nfet_01v8", drive: int = 1, fingers: i
             vstrip(c, on.c(k), on.contacts[k][1], op.contacts[k][2])
     if len(xs_x) > 1:  # output fingers joined on li1 across the middle of the row
         hstrip(c, Y_C, xs_x[0], xs_x[-1])
-    width = ((on.x1 + du(0.135)) + SITE - 1) // SITE
-    frame(c, width, lvt_boxes=[lvt_box] if lvt_box else ())
-    pin(c, "A", pad_a, "input")
     xx = xs_x[0]
-    pin(c, "X", (xx - H, on.contacts[1][1], xx + H, op.contacts[1][2]), "output")
-    return c
+    return {"x1": on.x1, "x_out": xx, "pad_a": pad_a, "lvt_box": lvt_box,
+            "x_pin": (xx - H, on.contacts[1][1], xx + H, op.contacts[1][2])}
