@@ -81,6 +81,12 @@ def clocked_stimulus(bits: list[int], reset: bool) -> list[tuple[int, int]]:
     return [(b, 0 if (reset and k < 2) else 1) for k, b in enumerate(bits)]
 
 
+def clock_ns(cell: str) -> float:
+    """The clocked benches' period: CLK_NS, or the cell's own (a level-shifting
+    synchroniser's converter needs up to the conversion delay limit before the edge)."""
+    return float(sim.cell_info(cell)["cell"].get("bench_clock_ns", CLK_NS))
+
+
 def verilog_clocked(cell: str, stim: list[tuple[int, int]], workdir: Path) -> list[int | None]:
     """Icarus run of a clocked cell: D and RESET_B change 1/8 period after each cycle
     start, CLK rises at half period; Q is sampled 0.5 ns before each rising edge."""
@@ -91,7 +97,7 @@ def verilog_clocked(cell: str, stim: list[tuple[int, int]], workdir: Path) -> li
     if not src.exists():
         raise BadInput(src, "Verilog model not found")
     reset = bool(info.get("reset"))
-    P = CLK_NS
+    P = clock_ns(cell)
     lines = []
     for d, rb in stim:
         lines.append(f"        #{P / 8}; D = 1'b{d};" + (f" RESET_B = 1'b{rb};" if reset else ""))
@@ -130,12 +136,18 @@ def _pwl(levels: list[float], times: list[float], edge: float) -> str:
     return " ".join(pts)
 
 
-def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]]) -> str:
+def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]],
+                 dswing: list[float | None] | None = None) -> str:
+    """cells: one bench instance each (a cell may repeat); dswing[i]: the D swing of
+    instance i (default: the cell's stated swing, or VPWR)."""
     cn = sim.corners()[corner]
     vdd = cn["vdd"]
     cfg = sim._toml(sim.BENCHES / "convert.toml")
     e = cfg["input_edge_ps"] / 1000
-    P = CLK_NS
+    periods = {clock_ns(c) for c in cells}
+    if len(periods) != 1:
+        raise ValueError(f"one clocked deck needs one clock period, not {periods}")
+    P = periods.pop()
     n = len(stim)
     tchg = [k * P + P / 8 for k in range(n)]
     clk = []
@@ -148,15 +160,20 @@ def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]]) -> 
            f"Vru ru 0 PWL({_pwl([float(r) for _, r in stim], tchg, e)})",
            f"Vload vload 0 {vdd}"]
     meas = []
+    included = set()
     for i, cell in enumerate(cells):
         net = sim.pex(cell)
         info = sim.cell_info(cell)
-        ci = info["cell"]
         dsw = info.get("swing", {}).get(corner, vdd)  # a level-shifting D: its stated swing
+        if dswing is not None and dswing[i] is not None:
+            dsw = dswing[i]
         ports = sim.subckt_ports(net, cell)
         conn = {"VGND": "0", "VNB": "0", "VPWR": f"vdd{i}", "VPB": f"vdd{i}",
                 "CLK": f"clk{i}", "D": f"d{i}", "Q": f"q{i}", "RESET_B": f"rb{i}"}
-        out += [f".include {net}", f"V{i}dd vdd{i} 0 {vdd}", f"E{i}c clk{i} 0 clk 0 {vdd}",
+        if net not in included:
+            out.append(f".include {net}")
+            included.add(net)
+        out += [f"V{i}dd vdd{i} 0 {vdd}", f"E{i}c clk{i} 0 clk 0 {vdd}",
                 f"E{i}d d{i} 0 du 0 {dsw}", f"E{i}r rb{i} 0 ru 0 {vdd}",
                 f"X{i} {' '.join(conn[p] for p in ports)} {cell}"]
         out += [f"XL{i}_{k} q{i} 0 0 vload vload y{i}_{k} {cfg['load_cell']}"
@@ -249,8 +266,9 @@ def run(cells: list[str]) -> dict:
         vs = {c: verilog_samples(c, bits, BUILD / c / "equiv") for c in conv}
         jobs.append((conv, vs, None))
     # clocked cells: one group with a reset pulse (cells with RESET_B), one without
-    for reset in (False, True):
-        grp = [c for c in seq if bool(sim.cell_info(c)["cell"].get("reset")) == reset]
+    for reset, period in sorted({(bool(sim.cell_info(c)["cell"].get("reset")), clock_ns(c)) for c in seq}):
+        grp = [c for c in seq if bool(sim.cell_info(c)["cell"].get("reset")) == reset
+               and clock_ns(c) == period]
         if grp:
             stim = clocked_stimulus(bits + [0, 0, 0], reset)
             vs = {c: verilog_clocked(c, stim, BUILD / c / "equiv") for c in grp}
@@ -267,6 +285,59 @@ def run(cells: list[str]) -> dict:
                 analog = [r.get(f"s{i}_{k}") for k in range(len(vs[c]))]
                 out[c][corner] = compare(c, vs[c], analog, vdd)
             (BUILD / c / "6_equiv.json").write_text(json.dumps(out[c], indent=1) + "\n")
+    return out
+
+
+def _dsweep_corner(corner, cell, swings, stim, vbits):
+    deck = clocked_deck(corner, [cell] * len(swings), stim, swings)
+    r = ngspice.run(deck, BUILD / "sim", f"dswing_{cell}_{corner}")
+    vdd = sim.corners()[corner]["vdd"]
+    return {sw: compare(cell, vbits, [r.get(f"s{i}_{k}") for k in range(len(vbits))], vdd)["ok"]
+            for i, sw in enumerate(swings)}
+
+
+def d_swing(cell: str, lo: float = 0.35, hi: float = 0.60, step: float = 0.05,
+            resolution: float = 0.0125) -> dict:
+    """Lowest D swing of a level-shifting synchroniser: the clocked Verilog-equivalence
+    bench with D at each swing of a grid, then bisected below the lowest passing grid
+    swing; a swing passes when every sample agrees at full rail.  {corner: {...}}."""
+    bits = pattern()[:8]
+    reset = bool(sim.cell_info(cell)["cell"].get("reset"))
+    stim = clocked_stimulus(bits + [0, 0, 0], reset)
+    vbits = verilog_clocked(cell, stim, BUILD / cell / "equiv")
+    sim.pex(cell)
+    grid = [round(lo + k * step, 4) for k in range(int(round((hi - lo) / step)) + 1)]
+    out = {}
+    with ProcessPoolExecutor(max_workers=len(sim.CORNERS_SIM)) as ex:
+        res = dict(zip(sim.CORNERS_SIM, ex.map(_dsweep_corner, sim.CORNERS_SIM, [cell] * 2,
+                                                [grid] * 2, [stim] * 2, [vbits] * 2)))
+    for corner, r in res.items():
+        low = sim.lowest([{"swing": k, "converts": v} for k, v in r.items()])
+        out[corner] = {"grid": r, "lowest": low}
+    # bisection below each corner's lowest grid swing, the corners in parallel
+    while True:
+        todo = {}
+        for corner, o in out.items():
+            low = o["lowest"]
+            if low is None:
+                continue
+            fails = [k for k, v in o["grid"].items() if k < low]
+            if not fails:
+                continue
+            f = max(fails)
+            if low - f > resolution + 1e-9:
+                todo[corner] = round((low + f) / 2, 5)
+        if not todo:
+            break
+        with ProcessPoolExecutor(max_workers=len(todo)) as ex:
+            rr = dict(zip(todo, ex.map(_dsweep_corner, list(todo), [cell] * len(todo),
+                                        [[v] for v in todo.values()], [stim] * len(todo),
+                                        [vbits] * len(todo))))
+        for corner, r in rr.items():
+            (sw, ok), = r.items()
+            out[corner]["grid"][sw] = ok
+            if ok:
+                out[corner]["lowest"] = sw
     return out
 
 

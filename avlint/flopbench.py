@@ -32,7 +32,7 @@ Criteria
   hold         smallest h at which Q takes the old (captured) value at the check time with
                clock-to-Q <= (1 + pushout) x its far-offset value.  Bisection to 0.1 ps.
   t_meta       the offset o at which the first stage stops resolving to the new value:
-               bisection (new vs old at the check time) down to meta_res_s (1e-19 s).
+               bisection (new vs old at the check time) down to meta_res_s (1e-18 s).
   tau          mr/mf run at o = t_meta + d and t_meta - d, d log spaced from d_min_s to
                d_max_s, in a second circuit (only mr/mf, 1 ps time step; the coarse
                t_meta of the first circuit is widened by 2 ps and re-bisected there, so

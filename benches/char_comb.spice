@@ -4,6 +4,7 @@ V{i}dd vdd{i} 0 {vdd}
 V{i}a a{i} 0 PWL(0 0 {t1}n 0 {t1e}n {sw} {t2}n {sw} {t2e}n 0 {tend}n 0)
 X{i} {ports} {cell}
 C{i}l x{i} 0 {load}p
+.save v(a{i}) v(x{i}) i(V{i}dd) i(V{i}a)
 *@meas
 meas tran dar{i} trig v(a{i}) val={vin_th} td={t1}n rise=1 targ v(x{i}) val={vout_th} td={t1}n {xa}=1
 meas tran daf{i} trig v(a{i}) val={vin_th} td={t2}n fall=1 targ v(x{i}) val={vout_th} td={t2}n {xf}=1
@@ -22,6 +23,7 @@ meas tran xvn{i} find v(x{i}) at={tendq}n
 V{i}dd vdd{i} 0 {vdd}
 V{i}a a{i} 0 {va}
 X{i} {ports} {cell}
+.save v(x{i}) i(V{i}dd)
 *@meas leak
 meas tran lk{i} find i(V{i}dd) at=0
 meas tran lx{i} find v(x{i}) at=0

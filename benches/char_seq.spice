@@ -7,6 +7,7 @@ V{i}d d{i} 0 PWL({d})
 V{i}r rb{i} 0 PWL({rb})
 X{i} {ports} {cell}
 C{i}q q{i} 0 {load}p
+.save v(clk{i}) v(d{i}) v(rb{i}) v(q{i}) i(V{i}dd) i(V{i}c) i(V{i}d) i(V{i}r)
 *@meas cq
 meas tran cqr{i} trig v(clk{i}) val={vmid} td={tr0}n rise=1 targ v(q{i}) val={vmid} td={tr0}n rise=1
 meas tran cqf{i} trig v(clk{i}) val={vmid} td={tf0}n rise=1 targ v(q{i}) val={vmid} td={tf0}n fall=1
