@@ -159,7 +159,7 @@ def _need(d: dict, keys, path, where):
 def load_config(path: Path = CHAR) -> dict:
     cfg = _toml(path)
     _need(cfg, ("thresholds", "delay", "convert", "seq", "spice"), path, "the file")
-    _need(cfg["spice"], ("step_ps", "options"), path, "[spice]")
+    _need(cfg["spice"], ("step_ps", "options", "max_instances"), path, "[spice]")
     _need(cfg["thresholds"], ("input_threshold_pct", "output_threshold_pct", "slew_lower_pct",
                               "slew_upper_pct", "slew_derate"), path, "[thresholds]")
     _need(cfg["delay"], ("slews_ns", "loads_pf"), path, "[delay]")
@@ -1105,24 +1105,40 @@ def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jo
     written here."""
     digests = {(s.name, c): inputs_hash(s, c) for s in specs for c in corners}
 
-    tasks = [(c, "tables") for c in corners]
-    if any(s.seq for s in specs):
-        tasks += [(c, "con") for c in corners]
-
+    groups = session_groups(specs, corners[0], cns[corners[0]], cfg)
+    tasks = [(c, g, part) for c in corners for g in range(len(groups))
+             for part in (("tables", "con") if any(s.seq for s in groups[g]) else ("tables",))]
     workers = max(1, min(jobs, len(tasks)))
     threads = max(1, cpus() // workers)
 
     def one(task):
-        return task, run_corner(specs, task[0], cns[task[0]], cfg, workdir, tag, task[1], threads)
+        c, g, part = task
+        return task, run_corner(groups[g], c, cns[c], cfg, workdir, f"{tag}{g}", part, threads)
 
     res = {}
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        for (corner, part), r in ex.map(one, tasks):
-            d = res.setdefault(corner, r)
+        for (c, g, part), r in ex.map(one, tasks):
+            d = res.setdefault((c, g), r)
             d["tables"].update(r["tables"])
             d["con"].update(r["con"])
-    return {(s.name, c): library(s, c, cns[c], cfg, res[c], digests[(s.name, c)])
-            for s in specs for c in corners}
+    return {(s.name, c): library(s, c, cns[c], cfg, res[(c, g)], digests[(s.name, c)])
+            for g, grp in enumerate(groups) for s in grp for c in corners}
+
+
+def session_groups(specs: list[Spec], corner: str, cn: dict, cfg: dict) -> list[list[Spec]]:
+    """Cells packed, in order, into decks of at most [spice] max_instances instances (a cell
+    with more gets a deck of its own)."""
+    cap = cfg["spice"]["max_instances"]
+    groups, n = [], 0
+    for s in specs:
+        k = len((seq_benches if s.seq else comb_benches)(s, corner, cn, cfg, 0))
+        if groups and n + k <= cap:
+            groups[-1].append(s)
+            n += k
+        else:
+            groups.append([s])
+            n = k
+    return groups
 
 
 def compare_kit(path: Path, kit_lib: Path | None = None) -> list[str]:

@@ -1,0 +1,16 @@
+# avsync3rn_1 — three-flop synchroniser with active-low asynchronous reset
+
+Q takes D after 3 rising CLK edges; RESET_B low forces Q = 0.  58 sites
+(26.68 x 2.72 um = 72.6 um2).
+
+Circuit (layout/flop.py, layout/sync.py): a clock buffer CLK -> CKB -> CK shared by every
+flop; each flop a transmission-gate master-slave: TG1 (D -> m, CLK low), clocked inverter
+F1 (mb -> m, CLK high), I1 (m -> mb), TG2 (mb -> s, CLK high), clocked inverter F2
+(Q -> s, CLK low), I3 (s -> Q): the slave loop closes through Q, saving an inverter.  All
+devices 0.42/0.15 (nfet_01v8, pfet_01v8_hvt).  CK and CKB run on met1 along the middle of
+the row; every other net on li1.
+Reset (RESET_B low: Q = 0 at once, whatever CLK does): I1 becomes NAND(m, RESET_B) and F2
+gets an nfet in series and a pfet pulling s up, both on RESET_B; RESET_B runs on met1
+between the clock lines, its pin an li1 strip at the right end (LEF port: the net's li1).
+
+Figures (clock-to-Q, setup, hold, tau, MTBF): reports/flops.md.
