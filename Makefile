@@ -45,8 +45,9 @@ clean: ## remove build/
 .PHONY: help setup test cells drc lvs sim lef swing plots clean
 
 CORNERS ?= tt_025C_1v80,ss_100C_1v60
-lib: ## characterise cells/<cell>/<cell>__<corner>.lib on the RC-extracted netlists (CORNERS=a,b)
-	$(PYTHON) -m avlint.charlib $(CELLS) --corners $(CORNERS)
+LIBKINDS ?= converter
+lib: ## characterise cells/<cell>/<cell>__<corner>.lib on the RC-extracted netlists (CORNERS=a,b LIBKINDS="converter sync flop")
+	$(PYTHON) -m avlint.charlib $(CELLS) --corners $(CORNERS) --kind $(LIBKINDS)
 
 sta: ## OpenSTA: each cells/*/*.lib reads without Warning/Error and times between kit buf_1 cells
 	$(PYTHON) -m avlint.tools.sta

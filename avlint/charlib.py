@@ -15,10 +15,13 @@ What is measured (indices, thresholds and bench timing: benches/char.toml):
   data-to-clock offset, clear arc RESET_B->Q, pin capacitances, CLK and Q internal energy,
   leakage per pin state; benches/char_seq.spice.
 
-Speed: one ngspice process per corner (driven through a pipe: models load once) runs every
-bench of that corner; the benches are independent instances of one deck, each with its own
-supply; the bisection re-writes the sources with `alter` and re-runs the transient in the same
-process.  Corners run in parallel (--jobs, default the number of CPUs).
+Speed: an ngspice session (one process driven through a pipe: the models load once) runs a
+deck of independent bench instances, each with its own supply, in one transient; the
+constraint bisection re-writes the sources with `alter` and re-runs the transient in the same
+process.  Cells are packed into decks of at most [spice] max_instances instances (one deck for
+everything scaled badly), and the sessions of all corners run in parallel (--jobs, default
+the CPUs this process may use; --threads sets ngspice's OpenMP threads per session).
+Measured on this machine: the six converters at tt and ss, --jobs 2 --threads 1, 153 s wall.
 
 Inputs are checked before any simulation: a missing or malformed input stops the run with a
 message naming the file (exit 2) and nothing is written.  Each Liberty file is written to a
@@ -197,7 +200,8 @@ class Spec:
     out_dir: Path
     toml_text: str = ""             # cell.toml as read (hashed)
     info: dict = field(default_factory=dict)
-    swing: dict = field(default_factory=dict)   # corner -> V (converters)
+    swing: dict = field(default_factory=dict)   # corner -> V (converter A, level-shifting sync D)
+    char: dict = field(default_factory=dict)    # cell.toml [char]: overrides of benches/char.toml [seq]
     stages: int = 1
     kit: bool = False
 
@@ -248,6 +252,21 @@ def our_cell(name: str, corners: list[str], cells_dir: Path = CELLS, build_dir: 
         stages = c.get("stages", 1)
         if not isinstance(stages, int) or stages < 1:
             raise BadInput(tpath, "[cell] stages must be a positive integer")
+        # the benches drive pins by these names
+        for k, want in (("input", "D"), ("output", "Q"), ("clock", "CLK"), ("reset", "RESET_B")):
+            if k in c and c[k] != want:
+                raise BadInput(tpath, f"[cell] {k} = {c[k]!r}: the clocked benches support {want!r} only")
+        bc = c.get("bench_clock_ns")
+        if bc is not None and not (isinstance(bc, (int, float)) and bc > 0):
+            raise BadInput(tpath, "[cell] bench_clock_ns must be a positive number")
+        for corner in corners:            # optional reduced swing of D
+            v = info.get("swing", {}).get(corner)
+            if v is not None:
+                if not isinstance(v, (int, float)) or v <= 0:
+                    raise BadInput(tpath, f"[swing] {corner} must be a positive number")
+                swing[corner] = float(v)
+        if info.get("swing") and len(swing) != len(corners):
+            raise BadInput(tpath, f"[swing] lacks one of {corners}")
     else:
         raise BadInput(tpath, f"[cell] kind {kind!r} is not converter, flop or sync")
     bj = Path(build_dir) / name / "1_build.json"
@@ -261,8 +280,12 @@ def our_cell(name: str, corners: list[str], cells_dir: Path = CELLS, build_dir: 
     if not net.exists():
         raise BadInput(net, "RC-extracted netlist not found")
     ports = subckt_ports(net, name)
+    ch = info.get("char", {})
+    for k in ("setup_window_ns", "hold_window_ns"):
+        if k in ch and not (isinstance(ch[k], list) and len(ch[k]) == 2 and ch[k][0] < ch[k][1]):
+            raise BadInput(tpath, f"[char] {k} must be [lo, hi] with lo < hi")
     spec = Spec(name, kind, net, ports, round(width * ROW_HEIGHT, 6), Path(cells_dir) / name,
-                tpath.read_text(), c, swing, stages)
+                tpath.read_text(), c, swing, ch, stages)
     _check_ports(spec)
     return spec
 
@@ -283,7 +306,7 @@ def kit_cell(name: str, out_dir: Path = KIT_OUT) -> Spec:
     ports = subckt_ports(net, name)
     kind = "flop"
     spec = Spec(name, kind, net, ports, round(float(m.group(1)) * float(m.group(2)), 6), out_dir,
-                "", {"kind": kind}, {}, 1, kit=True)
+                "", {"kind": kind}, {}, {}, 1, kit=True)
     _check_ports(spec)
     return spec
 
@@ -306,13 +329,43 @@ def _check_ports(s: Spec):
                        + (" (+ RESET_B)" if s.seq else ""))
 
 
+def canonical_netlist(text: str) -> str:
+    """The netlist as a sorted list of elements without their names, R/C terminals in order:
+    Magic's ext2spice writes the same coupling capacitors in a different order and numbering
+    from one extraction to the next (seen here), which must not look like a changed cell."""
+    lines, cur = [], ""
+    for raw in text.splitlines():
+        l = raw.split("$")[0].rstrip()
+        if not l.strip() or l.lstrip().startswith("*"):
+            continue
+        if l.lstrip().startswith("+"):
+            cur += " " + l.lstrip()[1:].strip()
+            continue
+        if cur:
+            lines.append(cur)
+        cur = l.strip()
+    if cur:
+        lines.append(cur)
+    out = []
+    for l in lines:
+        t = l.split()
+        kind = t[0][0].upper()
+        if kind in "RC" and len(t) >= 4:
+            out.append(" ".join([kind] + sorted(t[1:3]) + t[3:]))
+        elif kind in "XMDRCLV" and not t[0].startswith("."):
+            out.append(" ".join([kind] + t[1:]))
+        else:
+            out.append(" ".join(t))
+    return "\n".join(sorted(out)) + "\n"
+
+
 def inputs_hash(spec: Spec, corner: str, cfg_path: Path = CHAR, corners_path: Path = CORNERS) -> str:
-    """SHA-256 of what a Liberty file is made from: the netlist, the bench template, the
-    characterisation settings, the corner and cell.toml."""
+    """SHA-256 of what a Liberty file is made from: the netlist (canonical form), the bench
+    template, the characterisation settings, the corner and cell.toml."""
     h = hashlib.sha256()
     tpl = TEMPLATES["seq" if spec.seq else "converter"]
     corner_data = _toml(corners_path).get(corner, {})
-    for part in (spec.netlist.read_bytes(), tpl.read_bytes(), Path(cfg_path).read_bytes(),
+    for part in (canonical_netlist(spec.netlist.read_text()).encode(), tpl.read_bytes(), Path(cfg_path).read_bytes(),
                  json.dumps(corner_data, sort_keys=True).encode(), spec.toml_text.encode()):
         h.update(hashlib.sha256(part).digest())
     return h.hexdigest()
@@ -370,8 +423,10 @@ class Session:
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         init = pdk_root() / "libs.tech" / "combined" / "spinit"
-        if init.exists():
-            shutil.copyfile(init, self.workdir / ".spiceinit")
+        # ngspice runs its device evaluation in `num_threads` OpenMP threads (2 unless set;
+        # OMP_NUM_THREADS alone did not change it): set it so N sessions use N x threads cores
+        (self.workdir / ".spiceinit").write_text((init.read_text() if init.exists() else "")
+                                                 + f"\nset num_threads={threads}\n")
         self.deck = self.workdir / f"{name}.spice"
         self.deck.write_text(deck)
         self.log = open(self.workdir / f"{name}.log", "w")
@@ -541,7 +596,10 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
     th = cfg["thresholds"]
     sq = cfg["seq"]
     vdd = cn["vdd"]
-    W = sq["half_period_ns"]
+    # a cell may ask for a slower clock (cell.toml [cell] bench_clock_ns: a level-shifting
+    # front end needs tens of ns before the edge)
+    W = float(spec.info.get("bench_clock_ns", 2 * sq["half_period_ns"])) / 2
+    vd = spec.swing.get(corner, vdd)    # D's high level: its stated swing, else VPWR
     L = spec.stages
     has_rb = "RESET_B" in spec.ports
     vmid = vdd * th["input_threshold_pct"] / 100
@@ -575,7 +633,7 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
         n = 3 * L + 1
         clk = pwl(0.0, _seq_clock([E(k) for k in range(n)], W, r, vdd))
         tdr, tdf = E(L) - W / 2, E(2 * L) - W / 2
-        d = pwl(0.0, [(tdr, vdd, r), (tdf, 0.0, r)])
+        d = pwl(0.0, [(tdr, vd, r), (tdf, 0.0, r)])
         m = lambda k: E(k) - r / 2 - 0.05
         for li, load in enumerate(cfg["delay"]["loads_pf"]):
             kw = dict(tr0=m(2 * L - 1), tr1=m(2 * L - 1) + W, tf0=m(3 * L - 1), tf1=m(3 * L - 1) + W,
@@ -599,9 +657,10 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
                 clk = pwl(0.0, _seq_clock([E(k) for k in range(m_edge + 1)], W, rc, vdd))
                 tm0 = E(m_edge) - rc / 2 - 0.02
                 tend = E(m_edge) + 2 * W - 0.1
-                win = sq["setup_window_ns"] if what in ("setup", "recovery") else sq["hold_window_ns"]
+                key = "setup_window_ns" if what in ("setup", "recovery") else "hold_window_ns"
+                win = spec.char.get(key, sq[key])
                 meta = {"what": what, "edge": edge, "ci": ci, "pi": pi, "clk_ramp": rc, "pin_ramp": rp,
-                        "E": E(L), "W": W, "vdd": vdd, "window": list(win), "tend": tend}
+                        "E": E(L), "W": W, "vdd": vdd, "vd": vd, "window": list(win), "tend": tend}
                 if what in ("setup", "hold"):
                     expect = 1 if (edge == "rise") == (what == "setup") else 0
                 else:
@@ -617,7 +676,7 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
                 if what in ("setup", "hold"):
                     d, rb = pin, rb_hi
                 else:                    # recovery / removal: D = 1 throughout
-                    d, rb = pwl(vdd, []), pin
+                    d, rb = pwl(vd, []), pin
                 b = bench("con", f"{what} {edge}, CLK slew {cs} ns, pin slew {ps} ns", clk,
                           d, rb, cload, "con", meta, tm0=f"{tm0:.6g}", tend=f"{tend:.6g}", qedge=qedge)
                 b.meta["pin_src"] = f"V{b.i}d" if what in ("setup", "hold") else f"V{b.i}r"
@@ -629,7 +688,7 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
             clk = pwl(0.0, _seq_clock([E(k) for k in range(L)], W, fast, vdd))
             tc = E(L - 1) + 1.5 * W
             rb = pwl(vdd, [(tc, 0.0, r), (tc + W, vdd, r)])
-            d = pwl(vdd, [])
+            d = pwl(vd, [])
             for li, load in enumerate(cfg["delay"]["loads_pf"]):
                 kw = dict(tc0=tc - r / 2 - 0.05, tc1=tc + W - r / 2 - 0.05, tc2=tc + 2 * W - 0.1,
                           tend=tc + 2 * W - 0.1)
@@ -639,7 +698,7 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
                        "mid": len(cfg["delay"]["slews_ns"]) // 2,
                        "windows": {k: float(v) for k, v in kw.items()}}, **kw)
     # leakage per pin state: a sequence of quiet states, each LW long
-    seq_states = leak_states(spec, vdd, fast, W)
+    seq_states = leak_states(spec, vdd, fast, W, vd)
     clk = pwl(0.0, seq_states["clk"])
     d = pwl(0.0, seq_states["d"])
     rb = pwl(vdd, seq_states["rb"])
@@ -652,7 +711,7 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
     return out
 
 
-def leak_states(spec: Spec, vdd: float, r: float, W: float) -> dict:
+def leak_states(spec: Spec, vdd: float, r: float, W: float, vd: float | None = None) -> dict:
     """Pin states of a flop visited one after the other, each held long enough to settle:
     (CLK, D, Q) all eight ways, then with RESET_B low four more.  A synchroniser of N stages
     gets N clock edges before each Q level it needs."""
@@ -663,7 +722,7 @@ def leak_states(spec: Spec, vdd: float, r: float, W: float) -> dict:
     state = {"CLK": 0, "D": 0, "RESET_B": 1, "Q": None}
 
     def ev(lst, level):
-        lst.append((t[0], level * vdd, r))
+        lst.append((t[0], level * (vd if lst is d and vd is not None else vdd), r))
         t[0] += LW / 2
 
     def hold(q):
@@ -706,9 +765,10 @@ def leak_states(spec: Spec, vdd: float, r: float, W: float) -> dict:
 def con_waves(meta: dict, tau: float) -> list[tuple[float, float]]:
     """The constrained pin's PWL for offset tau (ns) of a constraint trial."""
     vdd, E, W, rp = meta["vdd"], meta["E"], meta["W"], meta["pin_ramp"]
+    vd = meta.get("vd", vdd)
     what, edge = meta["what"], meta["edge"]
-    v1 = vdd if edge == "rise" else 0.0
-    v0 = vdd - v1
+    v1 = vd if edge == "rise" else 0.0
+    v0 = vd - v1
     if what == "setup":
         return pwl(v0, [(E - tau, v1, rp)])
     if what == "hold":               # Q set to the other value first, then D settles W/2
@@ -852,14 +912,18 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
     leak = {}
     cap = {}
     buf = spec.info["polarity"] == "buffer"
+    conv = _toml(BENCHES / "convert.toml")      # the project's pass mark of a converted level
+    xdc = {}
     for b in bs:
         if b.kind == "leak":         # supplied current at the DC operating point, state checked
             st = b.meta["state"]
-            want = vdd if (st == "A") == buf else 0.0
+            high = (st == "A") == buf
             x = r[f"lx{b.i}"]
-            if abs(x - want) > cv["settle_frac"] * vdd:
-                raise CharError(f"{spec.name} {corner}: DC state {st}: X = {x:.3g} V, not {want} V")
+            if (x < conv["high_frac"] * vdd) if high else (x > conv["low_frac"] * vdd):
+                raise CharError(f"{spec.name} {corner}: DC state {st}: X = {x:.3g} V is not "
+                                f"{'high' if high else 'low'} (benches/convert.toml high_frac / low_frac)")
             leak[st] = -r[f"lk{b.i}"]
+            xdc["high" if high else "low"] = x
     la, ln = leak["A"], leak["!A"]
     for b in bs:
         if b.kind != "comb":
@@ -867,12 +931,12 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
         i, m = b.i, b.meta
         si, li = m["si"], m["li"]
         where = f"slew {m['slew']} ns, load {m['load']} pF"
-        hiv, lov = (vdd, 0.0) if buf else (0.0, vdd)
-        for k, want in (("xva", hiv), ("xvn", lov)):
+        hiv, lov = (xdc["high"], xdc["low"]) if buf else (xdc["low"], xdc["high"])
+        for k, want in (("xva", hiv), ("xvn", lov)):   # settled: at the DC level of that state
             v = _get(r, f"{k}{i}", "settled X", spec)
             if abs(v - want) > cv["settle_frac"] * vdd:
-                raise CharError(f"{spec.name} {corner} {where}: X = {v:.3g} V, not settled to "
-                                f"{want} V after {cv['phase_ns'] - cv['quiet_ns']} ns")
+                raise CharError(f"{spec.name} {corner} {where}: X = {v:.3g} V, not settled to its "
+                                f"DC level {want:.3g} V after {cv['phase_ns'] - cv['quiet_ns']} ns")
         d_ar[si][li] = _get(r, f"dar{i}", where, spec) * 1e9
         d_af[si][li] = _get(r, f"daf{i}", where, spec) * 1e9
         s_ar[si][li] = _get(r, f"sar{i}", where, spec) * 1e9
@@ -901,6 +965,9 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
                           f"the slew index is the {th['slew_lower_pct']:g}-{th['slew_upper_pct']:g} % "
                           f"time of that swing."]}
     pin_x = {"name": x, "direction": "output", "function": f"({a})" if buf else f"(!{a})",
+             "comments": [f"DC levels with {a} at 0 / {sw:g} V: {x} = {xdc['low']:.4g} / {xdc['high']:.4g} V "
+                          f"(output_voltage vol / voh)"] if buf else
+                         [f"DC levels with {a} at 0 / {sw:g} V: {x} = {xdc['high']:.4g} / {xdc['low']:.4g} V"],
              "max_capacitance": loads[-1], "max_transition": max(max(map(max, tr)), max(map(max, tf))),
              "output_voltage": f"{spec.name}_{x}",
              "internal_power": [{"related_pin": a, "rise_power": T(er, "power_out"),
@@ -914,7 +981,9 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
             "cell_leakage": sum(v for _, v in leakage) / len(leakage),
             "pins": [pin_a, pin_x],
             "input_voltage": {vgrp: {"vil": 0.0, "vih": sw, "vimin": 0.0, "vimax": vdd}},
-            "output_voltage": {f"{spec.name}_{x}": {"vol": 0.0, "voh": vdd, "vomin": 0.0, "vomax": vdd}}}
+            # measured DC output levels (a converter at its lowest swing may not reach the rail)
+            "output_voltage": {f"{spec.name}_{x}": {"vol": round(xdc["low"], 4), "voh": round(xdc["high"], 4),
+                                                    "vomin": 0.0, "vomax": vdd}}}
 
 
 def _round(rows):
@@ -954,7 +1023,8 @@ def seq_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
                 clkp_r[si], clkp_f[si] = ecr * 1e12, ecf * 1e12
                 if si == ns // 2:
                     caps["CLK"] = (-r[f"ccr{i}"] / vdd * 1e12, r[f"ccf{i}"] / vdd * 1e12)
-                    caps["D"] = (-r[f"cdr{i}"] / vdd * 1e12, r[f"cdf{i}"] / vdd * 1e12)
+                    vd = spec.swing.get(corner, vdd)
+                    caps["D"] = (-r[f"cdr{i}"] / vd * 1e12, r[f"cdf{i}"] / vd * 1e12)
         elif b.kind == "clear":
             si, li = m["si"], m["li"]
             where = f"clear RESET_B slew {m['slew']} ns, load {m['load']} pF"
@@ -991,14 +1061,22 @@ def seq_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
                  **cap("CLK"),
                  "internal_power": [{"rise_power": Table("power_in", slews, None, [float(f"{v:.6g}") for v in clkp_r]),
                                      "fall_power": Table("power_in", slews, None, [float(f"{v:.6g}") for v in clkp_f])}]})
-    pins.append({"name": "D", "direction": "input", "max_transition": slews[-1], **cap("D"),
+    pin_d = {"name": "D", "direction": "input", "max_transition": slews[-1], **cap("D"),
                  "comments": [f"setup/hold: {crit}"],
                  "timing": [{"related_pin": "CLK", "timing_type": "setup_rising",
                              "tables": {"rise_constraint": C(con[("setup", "rise")]),
                                         "fall_constraint": C(con[("setup", "fall")])}},
                             {"related_pin": "CLK", "timing_type": "hold_rising",
                              "tables": {"rise_constraint": C(con[("hold", "rise")]),
-                                        "fall_constraint": C(con[("hold", "fall")])}}]})
+                                        "fall_constraint": C(con[("hold", "fall")])}}]}
+    extra = {}
+    if corner in spec.swing:             # a level-shifting synchroniser: D has a reduced swing
+        sw = spec.swing[corner]
+        pin_d["input_voltage"] = f"{spec.name}_D"
+        pin_d["comments"].append(f"D swings 0 to {sw:g} V at this corner (cell.toml [swing]), not to "
+                                 f"VPWR {vdd:g} V; its thresholds are percentages of {sw:g} V.")
+        extra["input_voltage"] = {f"{spec.name}_D": {"vil": 0.0, "vih": sw, "vimin": 0.0, "vimax": vdd}}
+    pins.append(pin_d)
     q = {"name": "Q", "direction": "output", "function": "IQ", "max_capacitance": loads[-1],
          "max_transition": max(max(map(max, sqr)), max(map(max, sqf))),
          "internal_power": [{"related_pin": "CLK", "rise_power": T(eqr, "power_out"),
@@ -1028,7 +1106,8 @@ def seq_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
                                  "tables": {"rise_constraint": C(con[("removal", "rise")])}}]})
     pins.append(q)
     return {"name": spec.name, "area": spec.area, "leakage": leakage,
-            "cell_leakage": sum(v for _, v in leakage) / max(1, len(leakage)), "ff": ff, "pins": pins}
+            "cell_leakage": sum(v for _, v in leakage) / max(1, len(leakage)), "ff": ff, "pins": pins,
+            **extra}
 
 
 def _rb_cap(bs, r, vdd):
@@ -1100,7 +1179,7 @@ def cpus() -> int:
 
 
 def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jobs: int,
-                 workdir: Path, tag: str) -> dict[tuple[str, str], str]:
+                 workdir: Path, tag: str, threads: int = 0) -> dict[tuple[str, str], str]:
     """Run every corner (in parallel) and return {(cell, corner): Liberty text}.  Nothing is
     written here."""
     digests = {(s.name, c): inputs_hash(s, c) for s in specs for c in corners}
@@ -1109,7 +1188,7 @@ def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jo
     tasks = [(c, g, part) for c in corners for g in range(len(groups))
              for part in (("tables", "con") if any(s.seq for s in groups[g]) else ("tables",))]
     workers = max(1, min(jobs, len(tasks)))
-    threads = max(1, cpus() // workers)
+    threads = threads or max(1, cpus() // workers)
 
     def one(task):
         c, g, part = task
@@ -1219,8 +1298,12 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", default=",".join(DEFAULT_CORNERS),
                     help="comma-separated corners of benches/corners.toml (default %(default)s)")
     ap.add_argument("--kit", nargs="+", metavar="KITCELL", help="characterise kit flops into build/charkit")
+    ap.add_argument("--kind", nargs="+", choices=("converter",) + SEQ_KINDS,
+                    help="with 'all': only cells of these kinds")
     ap.add_argument("--compare", action="store_true", help="with --kit: compare with the kit's Liberty")
     ap.add_argument("--jobs", type=int, default=cpus(), help="ngspice sessions run in parallel")
+    ap.add_argument("--threads", type=int, default=0,
+                    help="OpenMP threads per ngspice session (default: CPUs / sessions at once)")
     ap.add_argument("--cells-dir", type=Path, default=CELLS)
     ap.add_argument("--build-dir", type=Path, default=BUILD)
     ap.add_argument("--config", type=Path, default=CHAR)
@@ -1237,13 +1320,16 @@ def main(argv=None) -> int:
             names = a.cells or ["all"]
             if names == ["all"]:
                 names = all_cells(a.cells_dir)
+                if a.kind:
+                    names = [n for n in names
+                             if _toml(a.cells_dir / n / "cell.toml").get("cell", {}).get("kind") in a.kind]
             if not names:
                 raise BadInput(a.cells_dir, "no cells/*/cell.toml")
             specs = [our_cell(n, corners, a.cells_dir, a.build_dir) for n in names]
             workdir = a.build_dir / "charlib"
         for s in specs:
             print(f"{s.name}: {s.kind}, {s.netlist}", flush=True)
-        libs = characterise(specs, corners, cfg, cns, a.jobs, workdir, "kit" if a.kit else "lib")
+        libs = characterise(specs, corners, cfg, cns, a.jobs, workdir, "kit" if a.kit else "lib", a.threads)
         # everything simulated: now write (each file through a temporary file and a rename)
         for s in specs:
             for c in corners:

@@ -120,13 +120,17 @@ def _contact(ch, x: int) -> tuple[int, int, int]:
 
 def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
          q_prev: int | None = None, reset: bool = False, d_on_track: bool = False,
-         q_on_track: bool = False) -> dict:
+         q_on_track: bool = False, harden: bool = False, label: str = "") -> dict:
     """One flop (reset=True: the active-low reset variant).  TG1's pfet CK contact:
     ck_strip: on the clock buffer's CK strip (x given), the D strip 0.17 clear of it;
     q_prev:   D is the previous flop's Q (x of its strip), joined in the n and p rows,
               with no strip of its own; the CK contact sits between that Q strip and TG1;
     neither:  the contact stands alone left of the D strip, from x0.
     d_on_track / q_on_track put the D / Q strip on an li1 track (for pins).
+    harden (metastability-hardened master): I1 in two fingers (mb between them, twice the
+    loop's forward gain) and an isolation inverter ISO (m -> mx, mx = mb) in front of TG2,
+    so TG2 and the slave no longer load the master loop's mb; one poly along T2 ties the
+    m gates of I1, I1B and ISO.
 
     Reset variant: I1 becomes NAND(m, RESET_B) (an RB nfet in series, an RB pfet pulling
     mb up) and F2 gets an RB nfet in series with a pfet pulling s up, so RESET_B low gives
@@ -149,7 +153,14 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
         mx0 += snap_up(mx0 + R.DIFF_ENC + H)
     mb_right = H + R.LI_SP + 2 * PAD_X - (R.GATE_LICON + H)
     # ---- the n row: one chain for both latches ----
-    if not reset:
+    if harden and reset:
+        raise NotImplementedError("hardened reset flop")
+    if harden:
+        names = ["TG1", "F1C", "F1D", "I1", "I1B", "ISO", "TG2", "F2C", "F2D", "I3"]
+        nets_n = ["CKB", "CK", "mb", "m", "m", "m", "CK", "CKB", "Q", "s"]
+        nodes = ["c", ("c", 0, du(0.21)), ("s", du(0.18)), ("c", du(0.35)), "c", "c",
+                 ("c", 0, mb_right), "c", ("s", du(0.65)), ("c", du(0.35)), "c"]
+    elif not reset:
         names = ["TG1", "F1C", "F1D", "I1", "TG2", "F2C", "F2D", "I3"]
         nets_n = ["CKB", "CK", "mb", "m", "CK", "CKB", "Q", "s"]
         nodes = ["c", ("c", 0, du(0.21)), ("s", du(0.18)), ("c", du(0.35)), ("c", 0, mb_right),
@@ -211,10 +222,18 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     def up(x):      # p supply contact to the VPWR rail
         vstrip(c, x, pc_(x)[1], du(2.72))
     iD, im, ivga, imb = 0, 1, 3, (4 if not reset else 5)
-    i_s = imb + 1
-    xD, xm, xmb, xs = nx(iD), nx(im), nx(imb), nx(i_s)
-    for i in ([im, imb, i_s] + ([] if q_prev is not None else [iD])):
+    imx = imb + 2 if harden else imb                  # TG2's input node: mx or mb
+    i_s = imx + 1
+    xD, xm, xmb, xmx, xs = nx(iD), nx(im), nx(imb), nx(imx), nx(i_s)
+    for i in ([im, imb, imx, i_s] + ([] if q_prev is not None else [iD])):
         strip(i)
+    if label:   # name the master's nodes for the benches (tau probes mb)
+        for nm, x in (("m", xm), ("mb", xmb)):
+            yb = _contact(n, x)[2]
+            c.netlabels.append((f"{label}_{nm}", "locali", (x - H, yb - R.LI_W, x + H, yb)))
+    if harden:
+        down(nx(imb + 1))                             # VGc between I1B and ISO
+        up(nx(imb + 1))
     if q_prev is not None:   # D is the previous Q: join in the n and p rows
         c.add("locali", q_prev, _contact(n, xD)[1], xD + H, _contact(n, xD)[2])
         c.add("locali", q_prev, pc_(xD)[1], xD + H, pc_(xD)[2])
@@ -260,10 +279,14 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     poly_col(c, gx("F1C"), ye, psegs[0].edge(G["F1C"]))
     gpc(c, gx("F1C"), T3)
     clock_mcon(c, gx("F1C"), T3)
-    # ---- F1D (mb): contact on T3, mb along T3 from its strip ----
+    # ---- F1D (mb): contact on T3, mb along T3 from its strip (on to ISO's contact) ----
     poly_col(c, gx("F1D"), n.edge(G["F1D"]), psegs[0].edge(G["F1D"]))
     gpc(c, gx("F1D"), T3)
     hstrip(c, T3, gx("F1D"), xmb)
+    if harden:   # I1B and ISO take m through one poly along T2 (under the mb strip)
+        for nm in ("I1B", "ISO"):
+            poly_col(c, gx(nm), n.edge(G[nm]), psegs[0].edge(G[nm]))
+        poly_bar(c, gx("I1"), gx("ISO"), T2)
     # ---- I1 (m): contact on T2 left of the gate, m along T2 from its strip ----
     pI1 = psegs[0] if not reset else psegs[1]
     poly_col(c, gx("I1"), n.edge(G["I1"]), pI1.edge(G["I1"] - (0 if not reset else G["I1"])))
@@ -284,7 +307,7 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     pT = psegs[0] if not reset else p2
     oT = 0 if not reset else G["I1"]
     xt = gx("TG2") - PAD_X - PW
-    assert xt - PAD_X - R.LI_SP >= xmb + H, "TG2 contacts too close to the mb strip"
+    assert xt - PAD_X - R.LI_SP >= xmx + H, "TG2 contacts too close to the mb/mx strip"
     poly_col(c, gx("TG2"), n.edge(G["TG2"]), T1)
     poly_bar(c, xt, gx("TG2"), T1)
     gpc(c, xt, T1)

@@ -100,6 +100,9 @@ class Cell:
     insts: list[Inst] = field(default_factory=list)
     # named points of the generator (not written to the .mag): damage scripts use them
     marks: dict[str, tuple[int, int]] = field(default_factory=dict)
+    # internal net names (label, Magic layer, rect): they name the extracted nodes, so a
+    # bench can probe them (the master's mb of a flop)
+    netlabels: list[tuple[str, str, tuple[int, int, int, int]]] = field(default_factory=list)
 
     def add(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> Rect:
         r = Rect(layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
@@ -142,8 +145,10 @@ def mag_text(cell: Cell) -> str:
         out.append("timestamp 0")
         out.append(f"transform {a} {b} {c + inst.x} {d} {e} {f + inst.y}")
         out.append(f"box 0 0 {inst.width} {inst.height}")
-    if cell.ports:
+    if cell.ports or cell.netlabels:
         out.append("<< labels >>")
+        for name, layer, (x1, y1, x2, y2) in cell.netlabels:
+            out.append(f"rlabel {layer} s {x1} {y1} {x2} {y2} 1 {name}")
         for i, p in enumerate(cell.ports, start=1):
             x1, y1, x2, y2 = p.rect
             kind = "rlabel" if p.sticky else "flabel"

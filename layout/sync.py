@@ -15,7 +15,7 @@ H = R.LI_W // 2
 
 
 def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False,
-          front_end: dict | None = None) -> Cell:
+          front_end: dict | None = None, harden: bool = False) -> Cell:
     """front_end: a level-shifting synchroniser: the converter block (layout/ss.py, with
     these arguments) takes the reduced-swing D, and its X feeds the first flop along met1
     at y = 2.21 over the clock buffer."""
@@ -39,7 +39,7 @@ def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False,
         last = k == stages - 1
         if k == 0:
             f = flop(c, cb["x1"], sz, ck_strip=cb["ck_x"], d_on_track=conv is None,
-                     q_on_track=last, reset=reset)
+                     q_on_track=last, reset=reset, harden=harden, label="f0")
         else:
             f = flop(c, flops[-1]["x1"], sz, q_prev=flops[-1]["xQ"], q_on_track=last, reset=reset)
         flops.append(f)
@@ -48,7 +48,7 @@ def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False,
         # RESET_B on met1 along T2 between the clock lines (narrowed to 0.14) to its pin:
         # an li1 strip on the next track right of Q, reaching up to the 1.87 row, where
         # the router's via clears every met1 of the cell
-        clock_lines(c, cb["ckb_x"] - du(0.2), right, R.M1_W)
+        clock_lines(c, cb["ckb_x"] - du(0.145), right, R.M1_W)
         rbs = [x for f in flops for x in f["rb"]]
         x_rb = flops[-1]["xQ"] + SITE
         c.add("metal1", rbs[0] - du(0.145), T2 - R.M1_W // 2, x_rb, T2 + R.M1_W // 2)
@@ -57,7 +57,7 @@ def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False,
         clock_mcon(c, x_rb, T2)
         right = x_rb + H + R.LI_SP // 2
     else:
-        clock_lines(c, cb["ckb_x"] - du(0.2), right)
+        clock_lines(c, cb["ckb_x"] - du(0.145), right)
     if conv is not None:   # converter X to the first flop's D, on met1 along y = 2.21
         y = du(2.21)
         for x in (conv["x_out"], flops[0]["xD"]):

@@ -56,7 +56,10 @@ def test_parses_and_mirrors_kit_header(path):
     for a in cell.arcs:
         for t in (a.rise, a.fall):
             assert t is not None and t.values.shape == (len(t.slew), len(t.load))
-            assert (t.values > 0).all()
+            # a converter can switch before A reaches 50 % of its swing (negative delay at slow
+            # slews), but never before A starts to move: delay > -(ramp / 2) = -slew / 1.2
+            for k, slew in enumerate(t.slew):
+                assert (t.values[k] > -slew / 1.2).all(), (a.pin, slew, t.values[k])
     kit_head = (kit / "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib").read_text()[:20000]
     ours = path.read_text()
     for key in ("input_threshold_pct_rise", "input_threshold_pct_fall", "output_threshold_pct_rise",
@@ -173,6 +176,14 @@ def test_liberty_hash_matches_current_inputs(path, fresh_build):
     assert stored, "no avlint-inputs-sha256 in the header"
     assert stored == charlib.inputs_hash(spec, corner), \
         f"{path.name} is stale: its inputs changed since characterisation (run `make lib CELLS={cell}`)"
+
+
+def test_canonical_netlist_ignores_order_and_names():
+    a = "* x\n.subckt c A B\nC0 A B 1f\nC1 B VGND 2f\nR0 A n1 5\n.ends\n"
+    b = "* y\n.subckt c A B\nC0 VGND B 2f\nC1 A B 1f\nR7 n1 A 5\n.ends\n"
+    assert charlib.canonical_netlist(a) == charlib.canonical_netlist(b)
+    c = a.replace("2f", "3f")
+    assert charlib.canonical_netlist(a) != charlib.canonical_netlist(c)
 
 
 def test_hash_changes_with_the_netlist(tmp_path):

@@ -2,10 +2,10 @@
  * avls_conv_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_conv_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 8ab631fa8e7584cc0dfd33f6bf6d52fad29544a816edcefd8358ca9d31d6f30e
+ * avlint-inputs-sha256: 05a9a98a911af85eb406dead245b099266c375d5ad26c56ef76232c6af700949
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
- * Input A swings 0 to 0.9 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.9 V.  Leakage 'A' is with A at 0.9 V.
+ * Input A swings 0 to 0.6875 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.6875 V.  Leakage 'A' is with A at 0.6875 V.
  */
 library ("avls_conv_1__ss_100C_1v60") {
     technology("cmos");
@@ -49,13 +49,13 @@ library ("avls_conv_1__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.0;
     input_voltage ("avls_conv_1_A") {
         vil : 0.0;
-        vih : 0.9;
+        vih : 0.6875;
         vimin : 0.0;
         vimax : 1.6;
     }
     output_voltage ("avls_conv_1_X") {
         vol : 0.0;
-        voh : 1.6;
+        voh : 1.5883;
         vomin : 0.0;
         vomax : 1.6;
     }
@@ -73,7 +73,7 @@ library ("avls_conv_1__ss_100C_1v60") {
     }
     cell ("avls_conv_1") {
         leakage_power () {
-            value : 168.5952;
+            value : 2702.144;
             when : "A";
         }
         leakage_power () {
@@ -81,7 +81,7 @@ library ("avls_conv_1__ss_100C_1v60") {
             when : "!A";
         }
         area : 8.7584;
-        cell_leakage_power : 84.30522349;
+        cell_leakage_power : 1351.079623;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -104,19 +104,22 @@ library ("avls_conv_1__ss_100C_1v60") {
         }
         pin ("A") {
             /*
-             * A swings 0 to 0.9 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.9 V and the slew index is the 20-80 % time of that swing.
+             * A swings 0 to 0.6875 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.6875 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.002143822222;
+            capacitance : 0.002054378182;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002141222222;
+            fall_capacitance : 0.002055272727;
             input_voltage : "avls_conv_1_A";
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002146422222;
+            rise_capacitance : 0.002053483636;
         }
         pin ("X") {
+            /*
+             * DC levels with A at 0 / 0.6875 V: X = 1.148e-08 / 1.588 V (output_voltage vol / voh)
+             */
             direction : "output";
             function : "(A)";
             output_voltage : "avls_conv_1_X";
@@ -124,25 +127,25 @@ library ("avls_conv_1__ss_100C_1v60") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00762873, 0.00582035, -0.000425317, -0.0259236, -0.11933", \
-                        "0.00763998, 0.00582939, -0.000416037, -0.0259116, -0.119318", \
-                        "0.00757841, 0.00575, -0.000496725, -0.0259607, -0.119348", \
-                        "0.00757889, 0.00571035, -0.000566597, -0.0259899, -0.119328", \
-                        "0.00797395, 0.00605331, -0.000293285, -0.0257406, -0.119042");
+                    values("0.00571566, 0.00380214, -0.00259408, -0.0281933, -0.121633", \
+                        "0.00575846, 0.00384512, -0.00254941, -0.0281471, -0.121586", \
+                        "0.00585728, 0.00393366, -0.00246804, -0.0280691, -0.12151", \
+                        "0.00614406, 0.00418758, -0.00225144, -0.0278805, -0.121334", \
+                        "0.00683641, 0.00481193, -0.00171408, -0.0274188, -0.12091");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00535504, 0.00731376, 0.0138117, 0.0395421, 0.132897", \
-                        "0.00523264, 0.00719392, 0.0136954, 0.0394344, 0.13279", \
-                        "0.00507152, 0.0070328, 0.0135341, 0.039276, 0.132635", \
-                        "0.00496432, 0.00692368, 0.0134126, 0.0391381, 0.13248", \
-                        "0.0051648, 0.00709136, 0.0135261, 0.0391894, 0.132568");
+                    values("0.0142656, 0.0147568, 0.0176864, 0.0362192, 0.117214", \
+                        "0.0141056, 0.0145968, 0.0175264, 0.0360592, 0.117054", \
+                        "0.013656, 0.0141536, 0.0170784, 0.0356128, 0.116608", \
+                        "0.0122192, 0.0127136, 0.01564, 0.0341744, 0.11517", \
+                        "0.0081344, 0.0086288, 0.01156, 0.0300912, 0.111086");
                 }
                 related_pin : "A";
             }
             max_capacitance : 0.1;
-            max_transition : 1.89829;
+            max_transition : 12.2388;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -150,38 +153,38 @@ library ("avls_conv_1__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.157411, 0.173886, 0.213372, 0.331092, 0.725268", \
-                        "0.165071, 0.181581, 0.221116, 0.338857, 0.733045", \
-                        "0.194734, 0.21119, 0.250713, 0.368605, 0.762877", \
-                        "0.242486, 0.262979, 0.308308, 0.431679, 0.826474", \
-                        "0.114635, 0.144753, 0.20956, 0.354004, 0.755339");
+                    values("0.0887129, 0.104693, 0.143402, 0.259543, 0.648214", \
+                        "0.0922984, 0.108198, 0.146896, 0.263068, 0.651731", \
+                        "0.0881531, 0.107096, 0.14904, 0.266673, 0.655253", \
+                        "-0.0560294, -0.0258666, 0.0350408, 0.171065, 0.56381", \
+                        "-0.68019, -0.63403, -0.541389, -0.358723, 0.0491535");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.277306, 0.307914, 0.382769, 0.648183, 1.60989", \
-                        "0.293015, 0.323747, 0.398574, 0.664087, 1.62595", \
-                        "0.360256, 0.390773, 0.465587, 0.731027, 1.69295", \
-                        "0.58445, 0.615167, 0.689823, 0.955086, 1.91708", \
-                        "1.23242, 1.2653, 1.34125, 1.60585, 2.56808");
+                    values("5.28799, 5.54307, 6.2757, 8.4664, 14.5545", \
+                        "5.29387, 5.54879, 6.28157, 8.4723, 14.5603", \
+                        "5.3335, 5.58877, 6.32119, 8.51182, 14.5999", \
+                        "5.55925, 5.81468, 6.54722, 8.73787, 14.8259", \
+                        "6.28956, 6.54445, 7.27726, 9.46791, 15.5558");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0384872, 0.049491, 0.0838921, 0.220045, 0.744572", \
-                        "0.0375436, 0.0493662, 0.0841366, 0.22016, 0.744602", \
-                        "0.0385887, 0.0495172, 0.084109, 0.220311, 0.744669", \
-                        "0.0527495, 0.0633859, 0.0957574, 0.22603, 0.744762", \
-                        "0.0897027, 0.102585, 0.136654, 0.252247, 0.754042");
+                    values("0.0382957, 0.0503822, 0.0854951, 0.220651, 0.744698", \
+                        "0.0385302, 0.0503104, 0.0854486, 0.220926, 0.744629", \
+                        "0.0515743, 0.0608632, 0.0917837, 0.22243, 0.744684", \
+                        "0.0924883, 0.104279, 0.131611, 0.245276, 0.749067", \
+                        "0.156674, 0.173015, 0.207827, 0.306784, 0.766179");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0743689, 0.0957013, 0.173174, 0.535635, 1.89526", \
-                        "0.0737671, 0.0960675, 0.173767, 0.535766, 1.89536", \
-                        "0.0756555, 0.0966019, 0.173909, 0.535501, 1.89534", \
-                        "0.0751856, 0.0968147, 0.174119, 0.538372, 1.89585", \
-                        "0.0844971, 0.104254, 0.177049, 0.538582, 1.89829");
+                    values("1.91836, 2.07856, 2.67161, 4.85107, 12.2388", \
+                        "1.91866, 2.0781, 2.67115, 4.85088, 12.2387", \
+                        "1.91993, 2.07843, 2.67172, 4.85093, 12.2387", \
+                        "1.9186, 2.07846, 2.67183, 4.8504, 12.2385", \
+                        "1.91876, 2.07762, 2.67081, 4.85073, 12.2386");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";

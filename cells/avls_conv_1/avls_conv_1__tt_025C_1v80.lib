@@ -2,10 +2,10 @@
  * avls_conv_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_conv_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 734b57e959bc4286529938d7dbd5ed87d7e683dd2dbebba4739d0623e20f78b1
+ * avlint-inputs-sha256: 435753ca1ee0ed5b7165151edcdabc6fa7b77b21a2d8e8feab748e6d79dbefc2
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
- * Input A swings 0 to 0.9 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.9 V.  Leakage 'A' is with A at 0.9 V.
+ * Input A swings 0 to 0.7625 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.7625 V.  Leakage 'A' is with A at 0.7625 V.
  */
 library ("avls_conv_1__tt_025C_1v80") {
     technology("cmos");
@@ -49,13 +49,13 @@ library ("avls_conv_1__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.0;
     input_voltage ("avls_conv_1_A") {
         vil : 0.0;
-        vih : 0.9;
+        vih : 0.7625;
         vimin : 0.0;
         vimax : 1.8;
     }
     output_voltage ("avls_conv_1_X") {
         vol : 0.0;
-        voh : 1.8;
+        voh : 1.6974;
         vomin : 0.0;
         vomax : 1.8;
     }
@@ -73,7 +73,7 @@ library ("avls_conv_1__tt_025C_1v80") {
     }
     cell ("avls_conv_1") {
         leakage_power () {
-            value : 2450.718;
+            value : 14517.324;
             when : "A";
         }
         leakage_power () {
@@ -81,7 +81,7 @@ library ("avls_conv_1__tt_025C_1v80") {
             when : "!A";
         }
         area : 8.7584;
-        cell_leakage_power : 1225.363667;
+        cell_leakage_power : 7258.666667;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -104,19 +104,22 @@ library ("avls_conv_1__tt_025C_1v80") {
         }
         pin ("A") {
             /*
-             * A swings 0 to 0.9 V at this corner (cell.toml [swing]), not to VPWR 1.8 V: delays start at 50 % of 0.9 V and the slew index is the 20-80 % time of that swing.
+             * A swings 0 to 0.7625 V at this corner (cell.toml [swing]), not to VPWR 1.8 V: delays start at 50 % of 0.7625 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.002239533333;
+            capacitance : 0.002103055738;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002237422222;
+            fall_capacitance : 0.002092078689;
             input_voltage : "avls_conv_1_A";
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.002241644444;
+            rise_capacitance : 0.002114032787;
         }
         pin ("X") {
+            /*
+             * DC levels with A at 0 / 0.7625 V: X = 6.346e-09 / 1.697 V (output_voltage vol / voh)
+             */
             direction : "output";
             function : "(A)";
             output_voltage : "avls_conv_1_X";
@@ -124,25 +127,25 @@ library ("avls_conv_1__tt_025C_1v80") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00937944, 0.00707413, -0.000862629, -0.0331581, -0.151384", \
-                        "0.0093737, 0.00706671, -0.000859209, -0.0331352, -0.151352", \
-                        "0.00937707, 0.00703098, -0.000895839, -0.0331071, -0.151282", \
-                        "0.00981817, 0.00740524, -0.000587931, -0.0327818, -0.150907", \
-                        "0.0116536, 0.00913144, 0.000996393, -0.0312925, -0.149411");
+                    values("0.00685503, 0.00442424, -0.00367558, -0.0360755, -0.154335", \
+                        "0.00702715, 0.00459261, -0.00351065, -0.0359123, -0.154173", \
+                        "0.00738771, 0.00492541, -0.00320006, -0.0356138, -0.153878", \
+                        "0.00820507, 0.00567027, -0.00251769, -0.0349649, -0.153241", \
+                        "0.0101671, 0.00748478, -0.000883059, -0.0334905, -0.151843");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0063342, 0.0087444, 0.0168138, 0.0489852, 0.165865", \
-                        "0.0060642, 0.0084762, 0.0165474, 0.048726, 0.165613", \
-                        "0.0055368, 0.007947, 0.0160182, 0.0481968, 0.165091", \
-                        "0.0045522, 0.0069624, 0.0150282, 0.0471816, 0.164027", \
-                        "0.0025848, 0.0049644, 0.0129546, 0.0450108, 0.161635");
+                    values("0.0024336, 0.0022662, 0.002682, 0.0111564, 0.056772", \
+                        "0.0017568, 0.0015912, 0.0020088, 0.0104832, 0.0560988", \
+                        "-0.0006084, -0.000774, -0.0003564, 0.008118, 0.0537354", \
+                        "-0.0082674, -0.0084366, -0.0080172, 0.0004644, 0.0460764", \
+                        "-0.0305568, -0.0307278, -0.0303084, -0.021825, 0.0237888");
                 }
                 related_pin : "A";
             }
             max_capacitance : 0.1;
-            max_transition : 1.4112;
+            max_transition : 11.9066;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -150,38 +153,38 @@ library ("avls_conv_1__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0930757, 0.10411, 0.130615, 0.209955, 0.476422", \
-                        "0.0968408, 0.107889, 0.134377, 0.213752, 0.480246", \
-                        "0.104678, 0.116688, 0.144278, 0.224298, 0.490896", \
-                        "0.0211481, 0.0379669, 0.0742175, 0.163091, 0.432259", \
-                        "-0.411849, -0.388448, -0.337716, -0.227811, 0.0469515");
+                    values("0.0456213, 0.0558317, 0.0801686, 0.152166, 0.39014", \
+                        "0.0435194, 0.0542284, 0.0790252, 0.1513, 0.38926", \
+                        "-0.00514464, 0.0111472, 0.0440732, 0.122892, 0.361462", \
+                        "-0.238557, -0.214811, -0.166445, -0.067981, 0.176625", \
+                        "-0.986383, -0.954399, -0.888177, -0.756869, -0.495607");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.229117, 0.255499, 0.316349, 0.510551, 1.21302", \
-                        "0.245762, 0.272043, 0.332958, 0.527269, 1.2298", \
-                        "0.315068, 0.341472, 0.402338, 0.596595, 1.2992", \
-                        "0.551078, 0.577541, 0.638195, 0.832281, 1.53496", \
-                        "1.23833, 1.2666, 1.32881, 1.52248, 2.22486");
+                    values("2.58112, 2.6971, 3.0799, 4.4474, 9.15097", \
+                        "2.5929, 2.70867, 3.09123, 4.45891, 9.16298", \
+                        "2.65535, 2.77236, 3.15412, 4.52131, 9.22472", \
+                        "2.90327, 3.01904, 3.40127, 4.76863, 9.47156", \
+                        "3.65764, 3.7753, 4.15729, 5.52425, 10.2275");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0252382, 0.0324827, 0.0558289, 0.147353, 0.500228", \
-                        "0.0244972, 0.0324028, 0.0557766, 0.147414, 0.500208", \
-                        "0.0279635, 0.0352661, 0.0578934, 0.148253, 0.500227", \
-                        "0.0459164, 0.0540697, 0.07601, 0.158531, 0.50272", \
-                        "0.0710331, 0.0831476, 0.109063, 0.185457, 0.509806");
+                    values("0.0264165, 0.0349906, 0.0587911, 0.149911, 0.500657", \
+                        "0.0305109, 0.0376018, 0.0600972, 0.150442, 0.500763", \
+                        "0.0524094, 0.0598215, 0.0789235, 0.159838, 0.501869", \
+                        "0.0836, 0.0941919, 0.11737, 0.18892, 0.510999", \
+                        "0.12726, 0.140468, 0.170014, 0.242444, 0.531688");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0627533, 0.0820375, 0.13706, 0.39781, 1.40896", \
-                        "0.062518, 0.0819406, 0.137456, 0.397745, 1.40788", \
-                        "0.063133, 0.0823602, 0.137595, 0.397498, 1.4087", \
-                        "0.0643457, 0.0828127, 0.137763, 0.399441, 1.40728", \
-                        "0.0708164, 0.0884878, 0.140237, 0.400152, 1.4112");
+                    values("1.75254, 1.82609, 2.17806, 4.06028, 11.9066", \
+                        "1.75099, 1.82555, 2.17818, 4.0597, 11.9063", \
+                        "1.75356, 1.82653, 2.17739, 4.06028, 11.9066", \
+                        "1.75625, 1.8254, 2.1761, 4.06009, 11.9066", \
+                        "1.75451, 1.82167, 2.17401, 4.0598, 11.9065");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";

@@ -2,10 +2,10 @@
  * avls_ss_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 26ee5f84d71fd2f329264440661e3702f39a0915391ab96a295eee4767490a8f
+ * avlint-inputs-sha256: 361ade2dff66a077f6ffaf22918bd79c767d61c1c857b884cf558a117d4ca788
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
- * Input A swings 0 to 0.6 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.6 V.  Leakage 'A' is with A at 0.6 V.
+ * Input A swings 0 to 0.5 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.5 V.  Leakage 'A' is with A at 0.5 V.
  */
 library ("avls_ss_1__ss_100C_1v60") {
     technology("cmos");
@@ -49,7 +49,7 @@ library ("avls_ss_1__ss_100C_1v60") {
     slew_upper_threshold_pct_rise : 80.0;
     input_voltage ("avls_ss_1_A") {
         vil : 0.0;
-        vih : 0.6;
+        vih : 0.5;
         vimin : 0.0;
         vimax : 1.6;
     }
@@ -73,15 +73,15 @@ library ("avls_ss_1__ss_100C_1v60") {
     }
     cell ("avls_ss_1") {
         leakage_power () {
-            value : 0.3561488;
+            value : 4.051616;
             when : "A";
         }
         leakage_power () {
-            value : 0.04516128;
+            value : 0.06516112;
             when : "!A";
         }
-        area : 22.5216;
-        cell_leakage_power : 0.20065504;
+        area : 25.024;
+        cell_leakage_power : 2.05838856;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -104,19 +104,22 @@ library ("avls_ss_1__ss_100C_1v60") {
         }
         pin ("A") {
             /*
-             * A swings 0 to 0.6 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.6 V and the slew index is the 20-80 % time of that swing.
+             * A swings 0 to 0.5 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.5 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.002932558333;
+            capacitance : 0.00537228;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.002799183333;
+            fall_capacitance : 0.00516342;
             input_voltage : "avls_ss_1_A";
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.003065933333;
+            rise_capacitance : 0.00558114;
         }
         pin ("X") {
+            /*
+             * DC levels with A at 0 / 0.5 V: X = 1.096e-08 / 1.6 V (output_voltage vol / voh)
+             */
             direction : "output";
             function : "(A)";
             output_voltage : "avls_ss_1_X";
@@ -124,25 +127,25 @@ library ("avls_ss_1__ss_100C_1v60") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.121708, 0.119679, 0.113152, 0.0875436, -0.00570756", \
-                        "0.121705, 0.119679, 0.113154, 0.0875504, -0.00569764", \
-                        "0.121662, 0.119635, 0.113119, 0.0875278, -0.00571236", \
-                        "0.121602, 0.119578, 0.113062, 0.0874739, -0.0057626", \
-                        "0.121638, 0.119614, 0.1131, 0.0875121, -0.00572452");
+                    values("0.0767826, 0.0747586, 0.0682399, 0.0426436, -0.0505892", \
+                        "0.0767885, 0.074765, 0.068246, 0.0426514, -0.050579", \
+                        "0.0767509, 0.0747252, 0.0682092, 0.0426268, -0.050595", \
+                        "0.0767479, 0.074722, 0.0682072, 0.0426285, -0.050591", \
+                        "0.0767564, 0.0747346, 0.06822, 0.0426415, -0.0505777");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.112703, 0.114189, 0.119778, 0.144044, 0.236387", \
-                        "0.112693, 0.114178, 0.119767, 0.144033, 0.236374", \
-                        "0.11269, 0.114177, 0.11977, 0.144036, 0.236369", \
-                        "0.112683, 0.114172, 0.119771, 0.144044, 0.236337", \
-                        "0.11271, 0.114203, 0.119801, 0.144059, 0.236334");
+                    values("0.0656, 0.0673513, 0.0734422, 0.0985977, 0.191844", \
+                        "0.0655891, 0.0673401, 0.073432, 0.0985886, 0.191836", \
+                        "0.065586, 0.0673371, 0.0734292, 0.098591, 0.191838", \
+                        "0.0655836, 0.0673353, 0.0734296, 0.0985932, 0.191822", \
+                        "0.0655545, 0.0673062, 0.0733995, 0.098562, 0.191641");
                 }
                 related_pin : "A";
             }
             max_capacitance : 0.1;
-            max_transition : 1.86181;
+            max_transition : 1.66644;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -150,38 +153,38 @@ library ("avls_ss_1__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("40.9201, 40.9744, 41.0909, 41.3429, 41.88", \
-                        "40.9313, 40.985, 41.1006, 41.3529, 41.8899", \
-                        "40.9795, 41.0334, 41.1493, 41.4016, 41.9386", \
-                        "41.1408, 41.1948, 41.3107, 41.563, 42.1", \
-                        "41.6323, 41.6867, 41.8028, 42.0551, 42.5922");
+                    values("21.2387, 21.2927, 21.4079, 21.6599, 22.1966", \
+                        "21.2507, 21.3045, 21.4207, 21.6725, 22.2093", \
+                        "21.302, 21.3556, 21.4713, 21.7234, 22.26", \
+                        "21.4671, 21.5211, 21.6366, 21.8885, 22.4252", \
+                        "21.9516, 22.0057, 22.1223, 22.3742, 22.911");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("28.8141, 28.987, 29.3933, 30.2436, 31.4277", \
-                        "28.8338, 29.0056, 29.4123, 30.2615, 31.4466", \
-                        "28.9112, 29.0859, 29.4902, 30.3406, 31.5254", \
-                        "29.1532, 29.3261, 29.7299, 30.5797, 31.764", \
-                        "29.8487, 30.0222, 30.4258, 31.2753, 32.4603");
+                    values("45.1516, 45.2576, 45.4948, 45.9787, 46.8913", \
+                        "45.1729, 45.2805, 45.5178, 46.002, 46.9145", \
+                        "45.2421, 45.3484, 45.5851, 46.0691, 46.9818", \
+                        "45.4758, 45.5827, 45.8189, 46.3028, 47.2158", \
+                        "46.1505, 46.2578, 46.494, 46.9778, 47.8912");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.177253, 0.203342, 0.260267, 0.416916, 0.900142", \
-                        "0.177907, 0.200721, 0.260192, 0.417335, 0.900188", \
-                        "0.176689, 0.202014, 0.258652, 0.416845, 0.900355", \
-                        "0.174427, 0.200457, 0.258613, 0.416953, 0.901279", \
-                        "0.180727, 0.203929, 0.260949, 0.417242, 0.901476");
+                    values("0.179126, 0.202456, 0.260994, 0.417454, 0.900129", \
+                        "0.176553, 0.203026, 0.25901, 0.417438, 0.900032", \
+                        "0.176676, 0.201347, 0.258844, 0.4169, 0.900179", \
+                        "0.174153, 0.199813, 0.258023, 0.416751, 0.900491", \
+                        "0.177552, 0.203457, 0.259896, 0.416916, 0.901334");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.548466, 0.665535, 0.899731, 1.26482, 1.85968", \
-                        "0.550183, 0.663077, 0.896511, 1.26586, 1.8593", \
-                        "0.548526, 0.664657, 0.89792, 1.26588, 1.8598", \
-                        "0.543853, 0.6548, 0.896958, 1.26737, 1.86021", \
-                        "0.550989, 0.655998, 0.895427, 1.26583, 1.86181");
+                    values("0.30131, 0.35922, 0.48997, 0.741148, 1.66259", \
+                        "0.298694, 0.36226, 0.487452, 0.740908, 1.66231", \
+                        "0.297904, 0.359542, 0.486105, 0.740073, 1.66199", \
+                        "0.293042, 0.35667, 0.48595, 0.74233, 1.66303", \
+                        "0.305283, 0.361529, 0.489222, 0.740424, 1.66644");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";

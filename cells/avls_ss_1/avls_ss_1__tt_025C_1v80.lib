@@ -2,10 +2,10 @@
  * avls_ss_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: a95539898499b14c93ec5a62f642893f472b704978a77c9983d7d06e0d9b71aa
+ * avlint-inputs-sha256: c5ba1d527d1c7b3e757746dc3db36364264da037fa4c57ec9bb3d0ffef4faaae
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
- * Input A swings 0 to 0.6 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.6 V.  Leakage 'A' is with A at 0.6 V.
+ * Input A swings 0 to 0.5375 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.5375 V.  Leakage 'A' is with A at 0.5375 V.
  */
 library ("avls_ss_1__tt_025C_1v80") {
     technology("cmos");
@@ -49,7 +49,7 @@ library ("avls_ss_1__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.0;
     input_voltage ("avls_ss_1_A") {
         vil : 0.0;
-        vih : 0.6;
+        vih : 0.5375;
         vimin : 0.0;
         vimax : 1.8;
     }
@@ -73,15 +73,15 @@ library ("avls_ss_1__tt_025C_1v80") {
     }
     cell ("avls_ss_1") {
         leakage_power () {
-            value : 2.092608;
+            value : 9.85365;
             when : "A";
         }
         leakage_power () {
-            value : 0.0282456;
+            value : 0.039591;
             when : "!A";
         }
-        area : 22.5216;
-        cell_leakage_power : 1.0604268;
+        area : 25.024;
+        cell_leakage_power : 4.9466205;
         pg_pin ("VGND") {
             pg_type : "primary_ground";
             related_bias_pin : "VNB";
@@ -104,19 +104,22 @@ library ("avls_ss_1__tt_025C_1v80") {
         }
         pin ("A") {
             /*
-             * A swings 0 to 0.6 V at this corner (cell.toml [swing]), not to VPWR 1.8 V: delays start at 50 % of 0.6 V and the slew index is the 20-80 % time of that swing.
+             * A swings 0 to 0.5375 V at this corner (cell.toml [swing]), not to VPWR 1.8 V: delays start at 50 % of 0.5375 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.003156016667;
+            capacitance : 0.005591367442;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.00302785;
+            fall_capacitance : 0.005392744186;
             input_voltage : "avls_ss_1_A";
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.003284183333;
+            rise_capacitance : 0.005789990698;
         }
         pin ("X") {
+            /*
+             * DC levels with A at 0 / 0.5375 V: X = 6.181e-09 / 1.8 V (output_voltage vol / voh)
+             */
             direction : "output";
             function : "(A)";
             output_voltage : "avls_ss_1_X";
@@ -124,25 +127,25 @@ library ("avls_ss_1__tt_025C_1v80") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0775219, 0.0748541, 0.0664816, 0.0340125, -0.0840153", \
-                        "0.0774443, 0.0747775, 0.0664172, 0.0339713, -0.0840405", \
-                        "0.0773956, 0.0747294, 0.066377, 0.0339497, -0.0840482", \
-                        "0.0775356, 0.0748725, 0.0665227, 0.0340996, -0.0838909", \
-                        "0.077723, 0.0750581, 0.066707, 0.0342785, -0.0837176");
+                    values("0.0659956, 0.0633301, 0.0549716, 0.0225356, -0.0954671", \
+                        "0.065954, 0.0632875, 0.0549304, 0.0225013, -0.0954959", \
+                        "0.0660332, 0.0633649, 0.0550094, 0.0225846, -0.0954081", \
+                        "0.066107, 0.0634394, 0.0550874, 0.0226679, -0.0953213", \
+                        "0.0663163, 0.0636505, 0.055298, 0.0228726, -0.095121");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0740001, 0.0761512, 0.0837885, 0.115576, 0.233587", \
-                        "0.0739713, 0.0761228, 0.0837598, 0.115551, 0.233569", \
-                        "0.0739403, 0.0760924, 0.0837332, 0.115532, 0.233557", \
-                        "0.0739734, 0.0761226, 0.0837602, 0.115556, 0.23355", \
-                        "0.0739623, 0.0761116, 0.0837487, 0.115532, 0.233116");
+                    values("0.0831011, 0.0852087, 0.0927874, 0.124483, 0.242371", \
+                        "0.0830791, 0.0851864, 0.0927642, 0.124462, 0.242355", \
+                        "0.0830487, 0.0851553, 0.0927365, 0.124442, 0.24234", \
+                        "0.0830691, 0.0851754, 0.092754, 0.124457, 0.242322", \
+                        "0.0830413, 0.085147, 0.0927253, 0.12442, 0.241881");
                 }
                 related_pin : "A";
             }
             max_capacitance : 0.1;
-            max_transition : 1.21832;
+            max_transition : 1.22042;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -150,38 +153,38 @@ library ("avls_ss_1__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("8.06861, 8.10136, 8.17408, 8.33494, 8.68502", \
-                        "8.08186, 8.11486, 8.18726, 8.34824, 8.6983", \
-                        "8.13855, 8.17121, 8.24356, 8.40464, 8.75467", \
-                        "8.32541, 8.35792, 8.43045, 8.59139, 8.94147", \
-                        "8.87279, 8.90468, 8.9782, 9.13907, 9.48916");
+                    values("5.77492, 5.80769, 5.8804, 6.04122, 6.39122", \
+                        "5.78664, 5.81961, 5.89196, 6.05286, 6.40289", \
+                        "5.83931, 5.87203, 5.94441, 6.1053, 6.45533", \
+                        "6.0088, 6.04134, 6.11376, 6.27464, 6.62466", \
+                        "6.51429, 6.54707, 6.61943, 6.78024, 7.13029");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("18.0639, 18.1205, 18.2535, 18.5444, 19.1754", \
-                        "18.085, 18.1426, 18.2755, 18.5665, 19.1975", \
-                        "18.1652, 18.2219, 18.355, 18.6461, 19.2773", \
-                        "18.4151, 18.4716, 18.6049, 18.8958, 19.5273", \
-                        "19.1263, 19.1835, 19.3169, 19.6077, 20.2394");
+                    values("38.6943, 38.755, 38.8969, 39.2032, 39.838", \
+                        "38.7184, 38.7796, 38.9219, 39.2283, 39.863", \
+                        "38.7953, 38.8561, 38.9986, 39.305, 39.9399", \
+                        "39.0422, 39.1031, 39.2454, 39.5516, 40.1871", \
+                        "39.7496, 39.8105, 39.9534, 40.2598, 40.895");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.108035, 0.126515, 0.164883, 0.267803, 0.589624", \
-                        "0.107444, 0.12639, 0.164552, 0.267752, 0.589599", \
-                        "0.107105, 0.124536, 0.16402, 0.267734, 0.589687", \
-                        "0.107672, 0.125196, 0.164008, 0.26748, 0.590555", \
-                        "0.108858, 0.126038, 0.164726, 0.267652, 0.590857");
+                    values("0.108682, 0.126442, 0.165069, 0.26769, 0.58983", \
+                        "0.108246, 0.126539, 0.165011, 0.267728, 0.589843", \
+                        "0.107385, 0.124963, 0.163987, 0.26773, 0.590005", \
+                        "0.107453, 0.124944, 0.164252, 0.267659, 0.590614", \
+                        "0.110532, 0.125956, 0.165481, 0.267737, 0.590931");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.163573, 0.199154, 0.286045, 0.474138, 1.21246", \
-                        "0.161971, 0.200594, 0.28532, 0.473981, 1.21287", \
-                        "0.16085, 0.199092, 0.28491, 0.474576, 1.21242", \
-                        "0.161632, 0.19922, 0.285036, 0.474812, 1.21237", \
-                        "0.163412, 0.201392, 0.284987, 0.474998, 1.21832");
+                    values("0.180106, 0.216483, 0.307512, 0.491138, 1.21502", \
+                        "0.177822, 0.216942, 0.306652, 0.491178, 1.21412", \
+                        "0.173782, 0.216581, 0.306082, 0.491243, 1.21421", \
+                        "0.175611, 0.215578, 0.306008, 0.492189, 1.21426", \
+                        "0.179695, 0.218474, 0.30592, 0.492925, 1.22042");
                 }
                 related_pin : "A";
                 timing_sense : "positive_unate";
