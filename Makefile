@@ -39,10 +39,22 @@ swing: ## sweep the converters' input swing at tt and ss: reports/<cell>.json, r
 plots: ## PNG plots under build/plots/: delay and static current against swing
 	$(PYTHON) -m avlint.swing --plots $(filter-out all,$(CELLS))
 
+equiv: ## post-extraction sim against the Verilog models at tt and ss (clocked cells too)
+	$(PYTHON) -m avlint.equiv $(CELLS)
+
+check: ## avlint check: our cells against the template (per-cell reports in build/<cell>/)
+	$(AVLINT) check $(filter-out all,$(CELLS)) --json build/check.json
+
+kitcheck: ## avlint check over every hd cell of the kit (reports/kit.md lists the findings)
+	$(AVLINT) check --kit all --json build/kit.json -q
+
+bench: ## speed of the static checks over every hd cell of the kit (cells per second)
+	$(PYTHON) -m avlint.bench
+
 clean: ## remove build/
 	rm -rf build
 
-.PHONY: help setup test cells drc lvs sim lef swing plots clean
+.PHONY: help setup test cells drc lvs sim lef swing plots equiv check kitcheck bench clean
 
 CORNERS ?= tt_025C_1v80,ss_100C_1v60
 LIBKINDS ?= converter
