@@ -167,7 +167,7 @@ def load_config(path: Path = CHAR) -> dict:
                               "slew_upper_pct", "slew_derate"), path, "[thresholds]")
     _need(cfg["delay"], ("slews_ns", "loads_pf"), path, "[delay]")
     _need(cfg["convert"], ("phase_ns", "quiet_ns", "settle_frac", "pin_cap_point"), path, "[convert]")
-    _need(cfg["seq"], ("half_period_ns", "con_clk_slews_ns", "con_pin_slews_ns", "con_load_pf",
+    _need(cfg["seq"], ("leak_hold_ns", "leak_step_ps", "half_period_ns", "con_clk_slews_ns", "con_pin_slews_ns", "con_load_pf",
                        "degrade_pct", "removal_q_frac", "setup_window_ns", "hold_window_ns",
                        "bisect_tol_ps"), path, "[seq]")
     for k in ("slews_ns", "loads_pf"):
@@ -698,11 +698,11 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
                        "mid": len(cfg["delay"]["slews_ns"]) // 2,
                        "windows": {k: float(v) for k, v in kw.items()}}, **kw)
     # leakage per pin state: a sequence of quiet states, each LW long
-    seq_states = leak_states(spec, vdd, fast, W, vd)
+    seq_states = leak_states(spec, vdd, fast, W, vd, sq["leak_hold_ns"])
     clk = pwl(0.0, seq_states["clk"])
     d = pwl(0.0, seq_states["d"])
     rb = pwl(vdd, seq_states["rb"])
-    b = bench("leak", "leakage states", clk, d, rb, cfg["delay"]["loads_pf"][0], "leak",
+    b = bench("seqleak", "leakage states", clk, d, rb, cfg["delay"]["loads_pf"][0], "leak",
               {"states": seq_states["windows"], "tend": seq_states["tend"]}, k=0, a=0, z=0)
     # the leak section is one state's measures: repeat it per state
     a0 = dict(base, i=b.i)
@@ -711,11 +711,12 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
     return out
 
 
-def leak_states(spec: Spec, vdd: float, r: float, W: float, vd: float | None = None) -> dict:
+def leak_states(spec: Spec, vdd: float, r: float, W: float, vd: float | None = None,
+                hold_ns: float | None = None) -> dict:
     """Pin states of a flop visited one after the other, each held long enough to settle:
     (CLK, D, Q) all eight ways, then with RESET_B low four more.  A synchroniser of N stages
     gets N clock edges before each Q level it needs."""
-    LW = 2 * W
+    LW = hold_ns or 2 * W
     t = [W]
     clk, d, rb, win = [], [], [], []
     has_rb = "RESET_B" in spec.ports
@@ -723,14 +724,14 @@ def leak_states(spec: Spec, vdd: float, r: float, W: float, vd: float | None = N
 
     def ev(lst, level):
         lst.append((t[0], level * (vd if lst is d and vd is not None else vdd), r))
-        t[0] += LW / 2
+        t[0] += W
 
     def hold(q):
         a = t[0]
         t[0] += LW
         parts = ([("RESET_B" if state["RESET_B"] else "!RESET_B")] if has_rb else [])
         parts += [("" if state[p] else "!") + p for p in ("CLK", "D")] + [("Q" if q else "!Q")]
-        win.append(("&".join(parts), a + LW / 2, t[0] - 0.05, q))
+        win.append(("&".join(parts), t[0] - LW / 4, t[0] - 0.05, q))   # the last quarter
 
     def set_(pin, level):
         state[pin] = level
@@ -832,10 +833,18 @@ def run_corner(specs: list[Spec], corner: str, cn: dict, cfg: dict, workdir: Pat
             out["con"] = _bisect(sess, mine, cfg)
             n_runs = out["con"].pop("_runs")
         else:
-            tend = max(b.meta["tend"] for b in mine) + 0.1
-            out["tables"] = sess.tran(sp["step_ps"], tend, [n for b in mine for n in b.names],
-                                      [b.meas for b in mine])
+            # the leakage states of clocked cells hold for microseconds: their own, coarser run
+            fast = [b for b in mine if b.kind != "seqleak"]
+            slow = [b for b in mine if b.kind == "seqleak"]
+            tend = max(b.meta["tend"] for b in fast) + 0.1
+            out["tables"] = sess.tran(sp["step_ps"], tend, [n for b in fast for n in b.names],
+                                      [b.meas for b in fast])
             n_runs = 1
+            if slow:
+                tend = max(b.meta["tend"] for b in slow) + 0.1
+                out["tables"].update(sess.tran(cfg["seq"]["leak_step_ps"], tend,
+                                               [n for b in slow for n in b.names], [b.meas for b in slow]))
+                n_runs += 1
     finally:
         sess.close()
     print(f"  {tag} {corner} {part}: {len(mine)} benches, {n_runs} transient run(s) in one ngspice "
@@ -1033,7 +1042,7 @@ def seq_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
             dcl[si][li] = _get(r, f"dcl{i}", where, spec) * 1e9
             scl[si][li] = _get(r, f"scl{i}", where, spec) * 1e9
             ecl[si][li] = (-vdd * r[f"ecl{i}"] - 0.5 * m["load"] * 1e-12 * vdd ** 2) * 1e12
-        elif b.kind == "leak":
+        elif b.kind == "seqleak":
             for k, (when, a, z, q) in enumerate(m["states"]):
                 qv = r[f"lq{i}_{k}"]
                 if (qv > 0.5 * vdd) != bool(q):

@@ -103,6 +103,29 @@ def clock_buffer(c: Cell, x0: int) -> dict:
     return {"x1": n.x1, "clk_pad": pad, "ck_x": n.c(2), "ckb_x": n.c(0), "clk_x": x_clk}
 
 
+RB_Y = du(0.51)   # the hardened reset flop's RESET_B line (met1, over the n contacts)
+
+
+class _Row:
+    """Chains of one row read as one: gates and nodes in order across the breaks."""
+
+    def __init__(self, segs):
+        self.segs = segs
+        self.gates = [gt for s_ in segs for gt in s_.gates]
+        self.nodes = [nd for s_ in segs for nd in s_.nodes]
+        self.contacts = [ct for s_ in segs for ct in s_.contacts]
+        self.x1 = segs[-1].x1
+        self._at = [(s_, k) for s_ in segs for k in range(len(s_.gates))]
+
+    def g(self, i):
+        s_, k = self._at[i]
+        return s_.g(k)
+
+    def edge(self, i):
+        s_, k = self._at[i]
+        return s_.edge(k)
+
+
 def snap_up(x: int, offset: int = 0) -> int:
     """Smallest d >= 0 with x + d on an li1 track (0.23 + 0.46 i), minus offset tolerance."""
     from layout.draw import SITE
@@ -152,10 +175,18 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     if d_on_track:
         mx0 += snap_up(mx0 + R.DIFF_ENC + H)
     mb_right = H + R.LI_SP + 2 * PAD_X - (R.GATE_LICON + H)
-    # ---- the n row: one chain for both latches ----
+    # ---- the n row: one chain for both latches (two for the hardened reset variant) ----
+    split = None                                       # gate index where n breaks
     if harden and reset:
-        raise NotImplementedError("hardened reset flop")
-    if harden:
+        # RB contacts sit on T1 and drop to an RB line on met1 along y = 0.51, so T2 stays
+        # free for m; the n row breaks after mb so that the m poly runs from I1 under the
+        # mb strip to ISO (m -> mx) with no gate in between
+        names = ["TG1", "F1C", "F1D", "RBM", "I1", "ISO", "TG2", "F2C", "F2D", "RBS", "I3"]
+        nets_n = ["CKB", "CK", "mb", "RB", "m", "m", "CK", "CKB", "Q", "RB", "s"]
+        nodes = ["c", ("c", 0, du(0.21)), ("s", du(0.18)), ("c", du(0.52)), ("s", du(0.65)), "c",
+                 "c", ("c", 0, mb_right), "c", ("s", du(0.65)), ("s", du(0.41)), ("c", du(0.52)), "c"]
+        split = 5
+    elif harden:
         names = ["TG1", "F1C", "F1D", "I1", "I1B", "ISO", "TG2", "F2C", "F2D", "I3"]
         nets_n = ["CKB", "CK", "mb", "m", "m", "m", "CK", "CKB", "Q", "s"]
         nodes = ["c", ("c", 0, du(0.21)), ("s", du(0.18)), ("c", du(0.35)), "c", "c",
@@ -170,6 +201,7 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
         nets_n = ["CKB", "CK", "mb", "m", "RB", "CK", "CKB", "Q", "RB", "s"]
         nodes = ["c", ("c", 0, du(0.21)), ("s", du(0.18)), ("c", du(0.52)), ("s", du(0.33)),
                  ("c", 0, mb_right), "c", ("s", du(0.65)), ("s", du(0.41)), ("c", du(0.52)), "c"]
+    rb_low = harden and reset
     for k in range(sz.out_fingers - 1):
         names.append(f"I3_{k + 1}")
         nets_n.append("s")
@@ -178,19 +210,31 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     iq = len(nodes) - 1 - (sz.out_fingers - 1)        # node of the first Q contact
     ivgb = iq - 1
 
-    def seq_n(nodes_):
+    def seq_of(nodes_, gates_):
         out = []
         for i, nd in enumerate(nodes_):
             out.append(nd)
-            if i < len(names):
-                out.append(g(wn, nets_n[i]))
+            if i < len(gates_):
+                out.append(g(wn, nets_n[G[gates_[i]]]))
         return out
+    seg_names = [names] if split is None else [names[:split], names[split:]]
+    seg_nodes = [nodes] if split is None else [nodes[:split + 1], nodes[split + 1:]]
     if q_on_track:
-        probe = dry_chain("n", seq_n(nodes))
-        dq = snap_up(mx0 + probe.nodes[iq][1])
-        nd = nodes[ivgb]
-        nodes[ivgb] = ("c", nd[1] + dq) if isinstance(nd, tuple) else ("c", dq)
-    n = chain(c, "n", mx0, seq_n(nodes))
+        xs0 = mx0
+        for sn_, snodes in zip(seg_names[:-1], seg_nodes[:-1]):
+            xs0 += dry_chain("n", seq_of(snodes, sn_)).x1 + R.DIFF_SP
+        probe = dry_chain("n", seq_of(seg_nodes[-1], seg_names[-1]))
+        iql = iq - (0 if split is None else split + 1)
+        dq = snap_up(xs0 + probe.nodes[iql][1])
+        il = ivgb - (0 if split is None else split + 1)
+        nd = seg_nodes[-1][il]
+        seg_nodes[-1][il] = ("c", nd[1] + dq) if isinstance(nd, tuple) else ("c", dq)
+    nsegs, x = [], mx0
+    for sn_, snodes in zip(seg_names, seg_nodes):
+        ch = chain(c, "n", x, seq_of(snodes, sn_))
+        nsegs.append(ch)
+        x = ch.x1 + R.DIFF_SP
+    n = _Row(nsegs)
     # ---- the p row: gates over the n gates ----
     nets_p = {"TG1": "CK", "F1C": "CKB", "TG2": "CKB", "F2C": "CK"}
     gp = lambda nm: g(wp, nets_p.get(nm, nets_n[G[nm]]))
@@ -200,7 +244,7 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
             seq += [gp(nm), "s" if nm in ("F1C", "F2C") else "c"]
         p = aligned_chain(c, "p", n, 0, seq)
         psegs = [p]
-    else:
+    elif not harden:
         p1 = aligned_chain(c, "p", n, 0, ["c", gp("TG1"), "c", gp("F1C"), "s", gp("F1D"), "c"])
         p2 = aligned_chain(c, "p", n, G["I1"], ["c", gp("I1"), "c", gp("RBM"), "c", gp("TG2"), "c",
                                                   gp("F2C"), "s", gp("F2D"), "c", gp("RBS"), "c"])
@@ -209,6 +253,25 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
             seq += [gp(nm), "c"]
         p3 = aligned_chain(c, "p", n, G["I3"], seq)
         psegs = [p1, p2, p3]
+    else:
+        n1, n2 = nsegs
+        p1 = aligned_chain(c, "p", n1, 0, ["c", gp("TG1"), "c", gp("F1C"), "s", gp("F1D"), "c"])
+        p2 = aligned_chain(c, "p", n1, G["RBM"], ["c", gp("RBM"), "c", gp("I1"), "c"])
+        p3 = aligned_chain(c, "p", n2, 0, ["c", gp("ISO"), "c", gp("TG2"), "c", gp("F2C"), "s",
+                                            gp("F2D"), "c", gp("RBS"), "c"])
+        seq = ["c"]
+        for nm in names[G["I3"]:]:
+            seq += [gp(nm), "c"]
+        p4 = aligned_chain(c, "p", n2, G["I3"] - split, seq)
+        psegs = [p1, p2, p3, p4]
+
+    def pedge(nm):   # y of the p diffusion edge of gate nm
+        x = n.g(G[nm])
+        for ps in psegs:
+            for k in range(len(ps.gates)):
+                if ps.g(k) == x:
+                    return ps.edge(k)
+        raise KeyError(nm)
     pc_ = lambda x: next(_contact(ps, x) for ps in psegs if any(cc[0] == x for cc in ps.contacts))
     nx = lambda i: n.nodes[i][1]                      # n contact x of node i
 
@@ -232,7 +295,7 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
             yb = _contact(n, x)[2]
             c.netlabels.append((f"{label}_{nm}", "locali", (x - H, yb - R.LI_W, x + H, yb)))
     if harden:
-        down(nx(imb + 1))                             # VGc between I1B and ISO
+        down(nx(imb + 1))                             # VGc before ISO
         up(nx(imb + 1))
     if q_prev is not None:   # D is the previous Q: join in the n and p rows
         c.add("locali", q_prev, _contact(n, xD)[1], xD + H, _contact(n, xD)[2])
@@ -251,12 +314,19 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     if not reset:
         up(nx(ivga))
         up(nx(ivgb))
-    else:
+    elif not harden:
         up(p1.nodes[-1][1])                           # VPWRa
         up(p2.nodes[1][1])                            # VPWRb
         up(p2.nodes[5][1])                            # VPWRc
         up(p3.nodes[0][1])                            # VPWRd
         for xx in (p2.nodes[0][1], p2.nodes[-1][1]):  # mb2 and sP: down to their T3 runs
+            vstrip(c, xx, T3 - H, pc_(xx)[2])
+    else:
+        up(p1.nodes[-1][1])                           # VPWRa
+        up(p2.nodes[1][1])                            # VPWRb
+        up(p3.nodes[4][1])                            # VPWRc (F2D | RBS)
+        up(p4.nodes[0][1])                            # before I3
+        for xx in (p2.nodes[0][1], p3.nodes[-1][1]):  # mbA and sP: down to their T3 runs
             vstrip(c, xx, T3 - H, pc_(xx)[2])
     gx = lambda nm: n.g(G[nm])
     # ---- TG1: n CKB jogs right under the m strip into F1C's p gate; p CK jogs left ----
@@ -266,7 +336,7 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
         xb = gx("TG1") - PW - R.POLY_SP - PAD_X
     poly_col(c, gx("TG1"), n.edge(G["TG1"]), ye + PW)
     poly_bar(c, gx("TG1"), gx("F1C"), ye)
-    poly_col(c, gx("TG1"), yf - PW, psegs[0].edge(G["TG1"]))
+    poly_col(c, gx("TG1"), yf - PW, pedge("TG1"))
     poly_bar(c, gx("TG1"), xb, yf)
     poly_col(c, xb, T1, yf)
     gpc(c, xb, T1)
@@ -276,43 +346,50 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     poly_col(c, gx("F1C"), n.edge(G["F1C"]), T1)
     gpc(c, gx("F1C"), T1)
     clock_mcon(c, gx("F1C"), T1)
-    poly_col(c, gx("F1C"), ye, psegs[0].edge(G["F1C"]))
+    poly_col(c, gx("F1C"), ye, pedge("F1C"))
     gpc(c, gx("F1C"), T3)
     clock_mcon(c, gx("F1C"), T3)
     # ---- F1D (mb): contact on T3, mb along T3 from its strip (on to ISO's contact) ----
-    poly_col(c, gx("F1D"), n.edge(G["F1D"]), psegs[0].edge(G["F1D"]))
+    poly_col(c, gx("F1D"), n.edge(G["F1D"]), pedge("F1D"))
     gpc(c, gx("F1D"), T3)
     hstrip(c, T3, gx("F1D"), xmb)
     if harden:   # I1B and ISO take m through one poly along T2 (under the mb strip)
         for nm in ("I1B", "ISO"):
-            poly_col(c, gx(nm), n.edge(G[nm]), psegs[0].edge(G[nm]))
+            if nm in G:
+                poly_col(c, gx(nm), n.edge(G[nm]), pedge(nm))
         poly_bar(c, gx("I1"), gx("ISO"), T2)
     # ---- I1 (m): contact on T2 left of the gate, m along T2 from its strip ----
-    pI1 = psegs[0] if not reset else psegs[1]
-    poly_col(c, gx("I1"), n.edge(G["I1"]), pI1.edge(G["I1"] - (0 if not reset else G["I1"])))
+    poly_col(c, gx("I1"), n.edge(G["I1"]), pedge("I1"))
     xi = gx("I1") - du(0.21)
     gpc(c, xi, T2)
     poly_bar(c, xi, gx("I1"), T2)
     hstrip(c, T2, xm, xi)
     rb = []
-    if reset:   # the RB gates: contacts on T2 left of the gates, into the RB line
-        for nm, ps, j in (("RBM", p2, 1), ("RBS", p2, 5)):
-            poly_col(c, gx(nm), n.edge(G[nm]), ps.edge(j))
+    if reset and not rb_low:   # the RB gates: contacts on T2 left of the gates, into the RB line
+        for nm in ("RBM", "RBS"):
+            poly_col(c, gx(nm), n.edge(G[nm]), pedge(nm))
             xr = gx(nm) - du(0.24)
             gpc(c, xr, T2)
             poly_bar(c, xr, gx(nm), T2)
             clock_mcon(c, xr, T2)
             rb.append(xr)
+    elif reset:   # contacts on T1 (RBM: right of the gate; RBS: left), li1 down to y = 0.51
+        for nm, side in (("RBM", 1), ("RBS", -1)):
+            poly_col(c, gx(nm), n.edge(G[nm]), pedge(nm))
+            xr = gx(nm) + side * du(0.24)
+            gpc(c, xr, T1)
+            poly_bar(c, xr, gx(nm), T1)
+            vstrip(c, xr, RB_Y - H, T1)
+            mcon(c, xr, RB_Y)
+            rb.append(xr)
     # ---- TG2: n CK and p CKB contacts left of the gate (room given to the mb node) ----
-    pT = psegs[0] if not reset else p2
-    oT = 0 if not reset else G["I1"]
     xt = gx("TG2") - PAD_X - PW
     assert xt - PAD_X - R.LI_SP >= xmx + H, "TG2 contacts too close to the mb/mx strip"
     poly_col(c, gx("TG2"), n.edge(G["TG2"]), T1)
     poly_bar(c, xt, gx("TG2"), T1)
     gpc(c, xt, T1)
     clock_mcon(c, xt, T1)
-    poly_col(c, gx("TG2"), ye, pT.edge(G["TG2"] - oT))
+    poly_col(c, gx("TG2"), ye, pedge("TG2"))
     poly_bar(c, xt, gx("TG2"), T3)
     gpc(c, xt, T3)
     clock_mcon(c, xt, T3)
@@ -320,30 +397,29 @@ def flop(c: Cell, x0: int, sz: FlopSizes, *, ck_strip: int | None = None,
     poly_col(c, gx("F2C"), n.edge(G["F2C"]), ye + PW)
     poly_bar(c, gx("TG2"), gx("F2C"), ye)
     xk = gx("F2C") + du(0.46)
-    poly_col(c, gx("F2C"), yf - PW, pT.edge(G["F2C"] - oT))
+    poly_col(c, gx("F2C"), yf - PW, pedge("F2C"))
     poly_bar(c, gx("F2C"), xk, yf)
     poly_col(c, xk, T1, yf)
     gpc(c, xk, T1)
     clock_mcon(c, xk, T1)
     # ---- F2D (Q): contact on T2 (T1 in the reset variant, T2 carries the RB contacts);
     #      Q along that track from its strip ----
-    tq = T2 if not reset else T1
-    poly_col(c, gx("F2D"), n.edge(G["F2D"]), pT.edge(G["F2D"] - oT))
+    tq = T2 if (not reset or rb_low) else T1
+    poly_col(c, gx("F2D"), n.edge(G["F2D"]), pedge("F2D"))
     gpc(c, gx("F2D"), tq)
     hstrip(c, tq, gx("F2D"), qs[0])
     # ---- I3 (s): contact on T3 left of the first output gate; s along T3 ----
-    pO = psegs[-1]
-    oO = 0 if not reset else G["I3"]
     for k in range(sz.out_fingers):
         nm = names[G["I3"] + k]
-        poly_col(c, gx(nm), n.edge(G[nm]), pO.edge(G[nm] - oO))
+        poly_col(c, gx(nm), n.edge(G[nm]), pedge(nm))
     xo = gx("I3") - PAD_X - PW                        # flush against the gate...
     if not reset:                                     # ...and clear of the F2D contact on T2
         xo = max(xo, gx("F2D") + 2 * PAD_X + du(0.21))
     gpc(c, xo, T3)
     poly_bar(c, xo, n.g(G["I3"] + sz.out_fingers - 1), T3)
     hstrip(c, T3, xs, xo)
-    return {"xD": xD, "xQ": qs[0], "xQs": qs, "x1": n.x1, "x0": x0, "rb": rb}
+    return {"xD": xD, "xQ": qs[0], "xQs": qs, "x1": n.x1, "x0": x0, "rb": rb,
+            "rb_y": RB_Y if rb_low else T2}
 
 
 def _widen(seq: list, i: int, extra: int) -> list:

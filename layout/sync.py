@@ -9,7 +9,7 @@ from __future__ import annotations
 from layout.geom import Cell, du
 from layout.draw import frame, pin, SITE, track_x, x0_on_track, mcon
 from layout import rules as R
-from layout.flop import clock_buffer, flop, clock_lines, clock_mcon, FlopSizes, T1, T2, T3
+from layout.flop import clock_buffer, flop, clock_lines, clock_mcon, FlopSizes, T1, T2, T3, CLK_W
 
 H = R.LI_W // 2
 
@@ -41,20 +41,23 @@ def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False,
             f = flop(c, cb["x1"], sz, ck_strip=cb["ck_x"], d_on_track=conv is None,
                      q_on_track=last, reset=reset, harden=harden, label="f0")
         else:
-            f = flop(c, flops[-1]["x1"], sz, q_prev=flops[-1]["xQ"], q_on_track=last, reset=reset)
+            f = flop(c, flops[-1]["x1"], sz, q_prev=flops[-1]["xQ"], q_on_track=last, reset=reset,
+                     harden=harden)
         flops.append(f)
     right = flops[-1]["x1"]
     if reset:
-        # RESET_B on met1 along T2 between the clock lines (narrowed to 0.14) to its pin:
-        # an li1 strip on the next track right of Q, reaching up to the 1.87 row, where
-        # the router's via clears every met1 of the cell
-        clock_lines(c, cb["ckb_x"] - du(0.145), right, R.M1_W)
+        # RESET_B on met1 to its pin, an li1 strip on the next track right of Q reaching
+        # up to the 1.87 row, where the router's via clears every met1 of the cell.  The
+        # line runs along T2 between the clock lines (narrowed to 0.14), or along y = 0.51
+        # over the n contacts in the hardened flop (whose T2 carries m)
+        rb_y = flops[0]["rb_y"]
+        clock_lines(c, cb["ckb_x"] - du(0.145), right, R.M1_W if rb_y == T2 else CLK_W)
         rbs = [x for f in flops for x in f["rb"]]
         x_rb = flops[-1]["xQ"] + SITE
-        c.add("metal1", rbs[0] - du(0.145), T2 - R.M1_W // 2, x_rb, T2 + R.M1_W // 2)
-        rb_pad = (x_rb - H, T2 - H, x_rb + H, du(1.87) + H)
+        c.add("metal1", rbs[0] - du(0.145), rb_y - R.M1_W // 2, x_rb, rb_y + R.M1_W // 2)
+        rb_pad = (x_rb - H, rb_y - H, x_rb + H, du(1.87) + H)
         c.add("locali", *rb_pad)
-        clock_mcon(c, x_rb, T2)
+        clock_mcon(c, x_rb, rb_y)
         right = x_rb + H + R.LI_SP // 2
     else:
         clock_lines(c, cb["ckb_x"] - du(0.145), right)

@@ -56,8 +56,11 @@ def _site(cell, g, m, template):
     return []
 
 
-def _names(g, m, template):
-    lef, lay = set(m.pins), g.pin_names()
+def _names(cell, g, m, template):
+    # the layout's pins: its ports where the .mag says which labels are ports (a cell may
+    # also label internal nets, for benches), else every label of the GDS
+    lef = set(m.pins)
+    lay = set(cell.ports) if cell.ports is not None else g.pin_names()
     out = []
     if lef - lay:
         out.append(violation(RULES, "lef.3", template, "in LEF only: " + " ".join(sorted(lef - lay))))
@@ -127,5 +130,5 @@ def _obs(g, m, template):
 
 def check(cell, template) -> list:
     g, m = cell.geometry, cell.lef
-    return (_size(cell, g, m, template) + _site(cell, g, m, template) + _names(g, m, template)
+    return (_size(cell, g, m, template) + _site(cell, g, m, template) + _names(cell, g, m, template)
             + _directions(cell, m, template) + _shapes(g, m, template) + _obs(g, m, template))

@@ -2,7 +2,7 @@
  * avls_ss_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 361ade2dff66a077f6ffaf22918bd79c767d61c1c857b884cf558a117d4ca788
+ * avlint-inputs-sha256: bd03aedc1f876698d710b278e9bbd8cbd364a8753e25d0e15fda3ee2bad28ae4
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.5 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.5 V.  Leakage 'A' is with A at 0.5 V.
@@ -106,7 +106,7 @@ library ("avls_ss_1__ss_100C_1v60") {
             /*
              * A swings 0 to 0.5 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.5 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.00537228;
+            capacitance : 0.00537229;
             clock : "false";
             direction : "input";
             fall_capacitance : 0.00516342;
@@ -114,7 +114,7 @@ library ("avls_ss_1__ss_100C_1v60") {
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.00558114;
+            rise_capacitance : 0.00558116;
         }
         pin ("X") {
             /*
@@ -136,11 +136,11 @@ library ("avls_ss_1__ss_100C_1v60") {
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0656, 0.0673513, 0.0734422, 0.0985977, 0.191844", \
-                        "0.0655891, 0.0673401, 0.073432, 0.0985886, 0.191836", \
-                        "0.065586, 0.0673371, 0.0734292, 0.098591, 0.191838", \
+                    values("0.0655996, 0.0673512, 0.0734422, 0.0985976, 0.191844", \
+                        "0.0655892, 0.0673404, 0.0734321, 0.0985886, 0.191836", \
+                        "0.0655856, 0.0673369, 0.0734292, 0.0985908, 0.191838", \
                         "0.0655836, 0.0673353, 0.0734296, 0.0985932, 0.191822", \
-                        "0.0655545, 0.0673062, 0.0733995, 0.098562, 0.191641");
+                        "0.0655542, 0.0673067, 0.0734, 0.0985625, 0.191643");
                 }
                 related_pin : "A";
             }

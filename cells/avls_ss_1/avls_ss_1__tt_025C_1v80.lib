@@ -2,7 +2,7 @@
  * avls_ss_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: c5ba1d527d1c7b3e757746dc3db36364264da037fa4c57ec9bb3d0ffef4faaae
+ * avlint-inputs-sha256: 22cfbc5f084d59072d267c2bdba83f17aca2cc55fb581b49d8242480ad5ae91f
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.5375 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.5375 V.  Leakage 'A' is with A at 0.5375 V.
@@ -106,7 +106,7 @@ library ("avls_ss_1__tt_025C_1v80") {
             /*
              * A swings 0 to 0.5375 V at this corner (cell.toml [swing]), not to VPWR 1.8 V: delays start at 50 % of 0.5375 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.005591367442;
+            capacitance : 0.00559135814;
             clock : "false";
             direction : "input";
             fall_capacitance : 0.005392744186;
@@ -114,7 +114,7 @@ library ("avls_ss_1__tt_025C_1v80") {
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.005789990698;
+            rise_capacitance : 0.005789972093;
         }
         pin ("X") {
             /*
@@ -136,11 +136,11 @@ library ("avls_ss_1__tt_025C_1v80") {
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0831011, 0.0852087, 0.0927874, 0.124483, 0.242371", \
-                        "0.0830791, 0.0851864, 0.0927642, 0.124462, 0.242355", \
-                        "0.0830487, 0.0851553, 0.0927365, 0.124442, 0.24234", \
-                        "0.0830691, 0.0851754, 0.092754, 0.124457, 0.242322", \
-                        "0.0830413, 0.085147, 0.0927253, 0.12442, 0.241881");
+                    values("0.0831045, 0.0852121, 0.0927909, 0.124487, 0.242375", \
+                        "0.0830797, 0.0851869, 0.0927648, 0.124463, 0.242355", \
+                        "0.0830473, 0.0851538, 0.0927351, 0.124441, 0.242339", \
+                        "0.0830723, 0.0851785, 0.0927572, 0.12446, 0.242326", \
+                        "0.0830442, 0.0851497, 0.0927282, 0.124423, 0.241885");
                 }
                 related_pin : "A";
             }

@@ -2,7 +2,7 @@
  * avls_sslvt_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_sslvt_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 49425357bb6f3db427373cf5cf4d1a82e1c485eaf4fcb6361988d748bc9bf1c8
+ * avlint-inputs-sha256: 52457a4df1a61e4576e7298eaac214242aa0205cdbd1407e87a6a58ebd75e3dd
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.4375 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.4375 V.  Leakage 'A' is with A at 0.4375 V.
@@ -106,7 +106,7 @@ library ("avls_sslvt_1__ss_100C_1v60") {
             /*
              * A swings 0 to 0.4375 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.4375 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.008064674286;
+            capacitance : 0.00806464;
             clock : "false";
             direction : "input";
             fall_capacitance : 0.007801394286;
@@ -114,7 +114,7 @@ library ("avls_sslvt_1__ss_100C_1v60") {
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.008327954286;
+            rise_capacitance : 0.008327885714;
         }
         pin ("X") {
             /*
@@ -136,11 +136,11 @@ library ("avls_sslvt_1__ss_100C_1v60") {
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0656003, 0.0673639, 0.0734907, 0.0987065, 0.19199", \
-                        "0.0655942, 0.0673582, 0.0734862, 0.0987035, 0.191987", \
-                        "0.0655951, 0.0673596, 0.0734889, 0.0987107, 0.191995", \
-                        "0.0655974, 0.0673622, 0.0734921, 0.0987169, 0.19199", \
-                        "0.065571, 0.0673363, 0.0734668, 0.0986918, 0.191824");
+                    values("0.0656006, 0.0673639, 0.0734907, 0.0987065, 0.19199", \
+                        "0.0655943, 0.0673582, 0.0734862, 0.0987035, 0.191987", \
+                        "0.065595, 0.0673596, 0.0734889, 0.0987107, 0.191995", \
+                        "0.0655974, 0.067362, 0.0734921, 0.0987169, 0.19199", \
+                        "0.0655726, 0.0673372, 0.0734675, 0.0986924, 0.191824");
                 }
                 related_pin : "A";
             }

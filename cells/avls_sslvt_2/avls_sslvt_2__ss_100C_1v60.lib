@@ -2,7 +2,7 @@
  * avls_sslvt_2 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_sslvt_2.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: a6e29a445bf4e53073285bd30d2ffeab5a0458f21191a5995e17d9767dc569c2
+ * avlint-inputs-sha256: 598ee3c23e4f90732684054e697019fd8d6de9e58dfc9e6b47cc5a265ef10504
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.4375 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.4375 V.  Leakage 'A' is with A at 0.4375 V.
@@ -106,7 +106,7 @@ library ("avls_sslvt_2__ss_100C_1v60") {
             /*
              * A swings 0 to 0.4375 V at this corner (cell.toml [swing]), not to VPWR 1.6 V: delays start at 50 % of 0.4375 V and the slew index is the 20-80 % time of that swing.
              */
-            capacitance : 0.008065017143;
+            capacitance : 0.008065028571;
             clock : "false";
             direction : "input";
             fall_capacitance : 0.007802148571;
@@ -114,7 +114,7 @@ library ("avls_sslvt_2__ss_100C_1v60") {
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.008327885714;
+            rise_capacitance : 0.008327908571;
         }
         pin ("X") {
             /*
@@ -136,11 +136,11 @@ library ("avls_sslvt_2__ss_100C_1v60") {
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0727731, 0.0743633, 0.0801769, 0.10481, 0.197421", \
-                        "0.0727659, 0.0743566, 0.0801695, 0.104803, 0.197418", \
-                        "0.0727595, 0.0743497, 0.0801635, 0.104802, 0.197425", \
-                        "0.0727535, 0.074343, 0.0801574, 0.104797, 0.197425", \
-                        "0.0727371, 0.0743276, 0.0801404, 0.104779, 0.19734");
+                    values("0.0727731, 0.0743636, 0.0801769, 0.10481, 0.197421", \
+                        "0.072766, 0.0743564, 0.0801694, 0.104803, 0.197418", \
+                        "0.0727599, 0.07435, 0.0801635, 0.104802, 0.197425", \
+                        "0.0727537, 0.0743431, 0.0801575, 0.104797, 0.197425", \
+                        "0.0727347, 0.0743262, 0.0801398, 0.104778, 0.197338");
                 }
                 related_pin : "A";
             }

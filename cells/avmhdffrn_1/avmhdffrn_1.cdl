@@ -1,29 +1,33 @@
-* avmhdffrn_1: D flip-flop with active-low asynchronous reset, positive edge
-* RESET_B low forces Q = 0 at once; the master is the reset master of avsync2rn_1
-* (I1 = NAND(m, RESET_B)); the hardened isolation of avmhdff_1 is not in this cell
+* avmhdffrn_1: metastability-hardened D flip-flop with active-low asynchronous reset
+* RESET_B low forces Q = 0 at once.  Master: I1 = NAND(m, RESET_B) -> mb, clocked F1;
+* hardening: an isolation inverter ISO (m -> mx, mx = mb) drives TG2 and the slave, so the
+* master loop carries no slave load (no reset device on m; the NAND's RB nfet is at VGND).
+* Slave: F2 clocked inverter with RESET_B in series and an RB pfet pulling s up; I3 (s -> Q)
 .SUBCKT avmhdffrn_1 CLK D RESET_B VGND VNB VPB VPWR Q
 *.PININFO CLK:I D:I RESET_B:I VGND:I VNB:I VPB:I VPWR:I Q:O
 XBN1 CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBP1 CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XBN2 CK CKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBP2 CK CKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XF1 D Q CK CKB RESET_B VGND VNB VPB VPWR avsync_flop_rn
+XF1 D Q CK CKB RESET_B VGND VNB VPB VPWR avmhd_flop_rn
 .ENDS avmhdffrn_1
 
 
-.SUBCKT avsync_flop_rn D Q CK CKB RB VGND VNB VPB VPWR
+.SUBCKT avmhd_flop_rn D Q CK CKB RB VGND VNB VPB VPWR
 XT1N D CKB m VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XT1P D CK m VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XF1N1 m CK x1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XF1N2 x1 mb VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XF1P1 m CKB y1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XF1P2 y1 mb VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XI1N1 VGND m xn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI1N2 xn RB mb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI1N1 VGND RB xn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XI1N2 xn m mb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI1P1 mb m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XI1P2 mb RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XT2N mb CK s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XT2P mb CKB s VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XISON mx m VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XISOP mx m VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XT2N mx CK s VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XT2P mx CKB s VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XF2N1 s CKB x2 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XF2N2 x2 Q x3 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XF2N3 x3 RB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -32,4 +36,4 @@ XF2P2 y2 Q VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XF2P3 s RB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XI3N Q s VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI3P Q s VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-.ENDS avsync_flop_rn
+.ENDS avmhd_flop_rn

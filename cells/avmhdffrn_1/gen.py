@@ -1,8 +1,7 @@
 """avmhdffrn_1 layout: D flip-flop with active-low asynchronous reset (layout/sync.py with
-one reset flop).  The isolation of the hardened master (avmhdff_1) does not fit the reset
-floorplan yet: this cell's master is the plain reset master (see README)."""
+one hardened reset flop: isolation inverter off m, RESET_B on met1 along y = 0.51)."""
 from layout.sync import build as _build
 
 
 def build():
-    return _build("avmhdffrn_1", stages=1, reset=True)
+    return _build("avmhdffrn_1", stages=1, reset=True, harden=True)
