@@ -344,3 +344,13 @@ def test_missing_build_record_names_the_file(tmp_path):
 def test_unknown_corner_names_corners_toml(tmp_path):
     p = _run("avls_ss_1", "--corners", "xx_000C_0v00")
     assert p.returncode == 2 and "corners.toml" in p.stderr and "xx_000C_0v00" in p.stderr
+
+
+def test_datasheet_bound_per_cell_can_fail():
+    """The per-cell datasheet bound applies to its cells only, and a ratio above it fails."""
+    from avlint.checks.liberty import ratio_bound
+    ds = {"rise_fall_ratio_max": 3.0, "cells": {"avls_ss_*": 8.0, "avls_conv_1": 80.0}}
+    assert ratio_bound(ds, "avls_ss_4") == 8.0
+    assert ratio_bound(ds, "avls_conv_1") == 80.0
+    assert ratio_bound(ds, "avsync2_1") == 3.0
+    assert ratio_bound(ds, "sky130_fd_sc_hd__inv_1") == 3.0

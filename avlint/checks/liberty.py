@@ -36,7 +36,9 @@ def datasheet(path: str = str(DATASHEET)) -> dict:
     p = Path(path)
     try:
         d = tomllib.loads(p.read_text())["liberty"]
-        return {k: float(d[k]) for k in ("rise_fall_ratio_max", "ratio_slew_ns", "ratio_load_pf")}
+        out = {k: float(d[k]) for k in ("rise_fall_ratio_max", "ratio_slew_ns", "ratio_load_pf")}
+        out["cells"] = {str(k): float(v) for k, v in d.get("cells", {}).items()}
+        return out
     except FileNotFoundError:
         raise BadInput(p, "datasheet file not found")
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as e:
@@ -77,9 +79,19 @@ def _arcs(lc, vm, template, where):
     return out
 
 
-def _ratios(lc, template, where):
+def ratio_bound(ds: dict, cell: str) -> float:
+    """The datasheet's rise/fall bound of a cell: its own entry under [liberty.cells] (a
+    name or a glob), else the library's rise_fall_ratio_max."""
+    from fnmatch import fnmatchcase
+    hits = [v for k, v in ds.get("cells", {}).items() if fnmatchcase(cell, k)]
+    if len(hits) > 1:
+        raise BadInput(DATASHEET, f"{cell} matches more than one [liberty.cells] entry")
+    return hits[0] if hits else ds["rise_fall_ratio_max"]
+
+
+def _ratios(lc, template, where, cell: str = ""):
     ds = datasheet()
-    bound, slew, load = ds["rise_fall_ratio_max"], ds["ratio_slew_ns"], ds["ratio_load_pf"]
+    bound, slew, load = ratio_bound(ds, cell), ds["ratio_slew_ns"], ds["ratio_load_pf"]
     out = []
     for a in lc.arcs:
         if not (a.is_delay and a.rise is not None and a.fall is not None):
@@ -113,5 +125,5 @@ def check(cell, template) -> list:
     out = []
     for lc in libs:
         where = lc.path.name
-        out += _pins(lc, vm, template, where) + _arcs(lc, vm, template, where) + _ratios(lc, template, where)
+        out += _pins(lc, vm, template, where) + _arcs(lc, vm, template, where) + _ratios(lc, template, where, cell.name)
     return out
