@@ -44,3 +44,16 @@ def need_kit() -> Path:
     if not root.is_dir():
         _absent(f"kit {root} absent (set PDK_ROOT)")
     return root
+
+
+@pytest.fixture(scope="session")
+def built_cells():
+    """Every cell generated and written to build/<cell>/ (.mag, GDS) once per session, for
+    the tests that read our layouts (a clean clone has no build/)."""
+    need_kit()
+    need_tool("magic")
+    from avlint import flow
+    for cell in flow.all_cells():
+        if not (flow.BUILD / cell / f"{cell}.gds").exists():
+            flow.build(cell)
+    return flow.all_cells()

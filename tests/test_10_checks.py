@@ -44,7 +44,9 @@ CLEAN = ["inv_2", "buf_2", "nand2_1", "nand2_2", "nor2_1", "xor2_1", "tapvpwrvgn
 
 
 @pytest.fixture(scope="module")
-def kit():
+def kit(built_cells):
+    """The template, with the tools the checks need and our cells built (the damage
+    scripts take avls_ss_1 and avsync2_1 as their base cells)."""
     need_kit()
     need_module("klayout.db")
     need_module("liberty")

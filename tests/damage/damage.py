@@ -66,13 +66,13 @@ class Damage:
     expect: str        # rule id that must fire
     doc: str
     fn: object
-    default_cell: str = "inv_2"
+    default_cell: str = "avls_ss_1"
 
 
 DAMAGES: dict[str, Damage] = {}
 
 
-def damage(name, view, expect, default_cell="inv_2"):
+def damage(name, view, expect, default_cell="avls_ss_1"):
     def deco(fn):
         DAMAGES[name] = Damage(name, view, expect, (fn.__doc__ or "").strip(), fn, default_cell)
         return fn
