@@ -53,3 +53,19 @@ def test_judge_rejects_a_slow_or_short_output():
     missing = dict(good)
     del missing["d_f0_0"]
     assert not sim.judge(missing, m, 1.8, cfg)["converts"]
+
+
+def test_bad_cell_toml_names_the_file(tmp_path, monkeypatch):
+    """A malformed or incomplete cell.toml stops the bench with the file named."""
+    from avlint.model import BadInput
+    d = tmp_path / "avls_x_1"
+    d.mkdir()
+    (d / "cell.toml").write_text("[cell\nkind = 'converter'\n")
+    monkeypatch.setattr(sim, "CELLS", tmp_path)
+    with pytest.raises(BadInput) as e:
+        sim.cell_info("avls_x_1")
+    assert "avls_x_1/cell.toml" in str(e.value)
+    (d / "cell.toml").write_text("[cell]\nkind = 'converter'\n")
+    with pytest.raises(BadInput) as e:
+        sim.cell_info("avls_x_1")
+    assert "input" in str(e.value)
