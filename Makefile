@@ -65,3 +65,13 @@ sta: ## OpenSTA: each cells/*/*.lib reads without Warning/Error and times betwee
 	$(PYTHON) -m avlint.tools.sta
 
 .PHONY: lib sta
+
+# tau (the slowest bench) only where the reports need it, to keep `make flops` near an hour
+# on 8 cores; FLOPNOTAU= benches tau for every cell (the level-shifting ones never: see
+# avlint/flopbench.py our_cell)
+FLOPNOTAU ?= avmhdff_2 avsync2_2 avsync3_1 avsync3rn_1
+FLOPWORKERS ?= 7
+flops: ## flop/synchroniser benches at tt and ss with kit dfxtp_1/dfrtp_1: reports/<cell>.json, reports/flops.md, build/plots/<cell>_tau.png
+	$(PYTHON) -m avlint.flopreport --workers $(FLOPWORKERS) $(if $(strip $(FLOPNOTAU)),--no-tau $(FLOPNOTAU))
+
+.PHONY: flops

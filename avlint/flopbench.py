@@ -1,59 +1,80 @@
-"""Benches of positive-edge flip-flops and synchronisers: clock-to-Q, setup, hold, tau.
+"""Benches of positive-edge flip-flops and synchronisers: clock-to-Q, setup, hold, tau,
+MTBF, and RESET_B recovery/removal.
 
     python -m avlint.flopbench --kit sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__dfrtp_1
+    python -m avlint.flopbench --ours avmhdff_1 avsync2rn_1 avlssync2_1
     python -m avlint.flopbench --netlist my.spice --cell avsync2 --stages 2 --probe x1.mb
     options: --corners tt_025C_1v80 ss_100C_1v60  --json out.json  --plots
+             --benches clkq constraints tau reset  --no-tau CELL ...  --workers N
+    (reports/flops.md and reports/<cell>.json: python -m avlint.flopreport, `make flops`)
 
-A cell is a subcircuit with ports CLK, D, Q, optional RESET_B (held inactive, at VPWR),
-VPWR VGND VPB VNB, and N flop stages (N = 1 for a flop, N for a synchroniser chain:
-the value captured at one edge appears at Q after the (N-1)-th following edge).
+A cell is a subcircuit with ports CLK, D, Q, optional RESET_B (active low: held at VPWR
+in every bench but recovery/removal), VPWR VGND VPB VNB, and N flop stages (N = 1 for a
+flop, N for a synchroniser chain: the value captured at one edge appears at Q after the
+(N-1)-th following edge).  A cell may state a reduced D swing per corner (`d_swing`, our
+level-shifting synchronisers: cells/<cell>/cell.toml [swing]) and a slower clock
+(`flush_ns`, their bench_clock_ns): D's far offsets are then half of it.
 
 Stimulus and load (benches/flop.toml): ideal linear CLK and D ramps with the stated
-20-80 % slew; Q drives `load_count` kit inv_1.  Times are measured at 50 % of VPWR, from
-the CLK edge that makes Q change (for N > 1 the last of the N edges).
+20-80 % slew (D from 0 to its high level, VPWR or the stated swing, in the same time);
+Q drives `load_count` kit inv_1.  Times are measured at 50 % (of VPWR for CLK and Q, of
+D's swing for D).  Clock-to-Q counts from the CLK edge that lands the data at Q: for
+N > 1 the (N-1)-th edge after the capture edge (not from the capture edge).
 
-Every bench of one corner runs in one libngspice session (one process per corner,
-corners in parallel).  Each cell gets six instances, each with its own D source, so the
-bisections of all cells and kinds advance together, one transient per step:
+Each cell and corner runs in its own libngspice session (one process each, as many in
+parallel as `workers`): a cell's circuit holds only its own instances, so its time steps
+do not depend on the other cells of the run.  Each bench kind is an instance with its own
+D (or RESET_B) source, so the bisections of all kinds advance together, one transient a
+step:
 
     sr / sf   setup, D rises / falls once, `o` before the capture edge (o > 0: D first)
     hr / hf   hold, D rises / falls `h` after the capture edge (after a change to the
-              opposite value flush_period/2 before it, so Q makes a transition to time)
+              opposite value `far` before it, so Q makes a transition to time)
     mr / mf   metastability, D rises / falls once, `o` before the capture edge
+    rc / rm   RESET_B (D held high) rises `o` before / `h` after the capture edge
 
 Criteria
-  clock-to-Q   sr/sf (and hr/hf) with the D edge flush_period/2 away from the CLK edge.
-  CLK          N edges at flush_period (they set the old value), then edges at period:
-               the capture edge's high phase (period/2) is the time a metastable master
-               has to resolve.
+  CLK          N flush edges at flush_period (they set the old value), the capture edge
+               far + flush_period/2 after the last of them, then edges at period: the
+               capture edge's high phase (period/2) is the time a metastable master has
+               to resolve.  far = flush_period/2 (a cell's flush_ns/2 if larger).
+  clock-to-Q   sr/sf (and hr/hf) with the D edge `far` away from the capture edge.
   setup        smallest o at which Q takes the new value at the check time (just before
                CLK falls after the edge that shows it) with clock-to-Q <= (1 + pushout)
                x the clock-to-Q above; pushout 10 %.  Bisection to 0.1 ps.
   hold         smallest h at which Q takes the old (captured) value at the check time with
                clock-to-Q <= (1 + pushout) x its far-offset value.  Bisection to 0.1 ps.
+  recovery     smallest o (RESET_B rise before the edge) at which the edge captures D
+               (Q high at the check time, clock-to-Q within the pushout).
+  removal      smallest h (RESET_B rise after the edge) at which the edge is ignored
+               (Q below 50 % from the edge to the check time).
   t_meta       the offset o at which the first stage stops resolving to the new value:
-               bisection (new vs old at the check time) down to meta_res_s (1e-18 s).
+               bisection down to meta_res_s (1e-18 s).  New vs old: a flop, Q at its check
+               time; a chain, the probe's level at the end of the capture edge's high
+               phase against its level with D far (so the metastability circuit ends there).
   tau          mr/mf run at o = t_meta + d and t_meta - d, d log spaced from d_min_s to
                d_max_s, in a second circuit (only mr/mf, 1 ps time step; the coarse
                t_meta of the first circuit is widened by 2 ps and re-bisected there, so
-               t_meta and the samples share numerics).  On the new side (d > 0) the resolution time is clock-to-Q
-               (50 % of Q, from the capture edge, last crossing; for N > 1 Q comes an
-               edge later, so a `probe` inside the first stage is needed: see below).
-               With `probe` (a node of the first stage's master latch, e.g. mb) its
-               resolution time is also measured on both sides: the last crossing, after
-               the capture edge, of 80 % (it settles high) or 20 % of VPWR (it settles
-               low).  Fit tcq = t0 - tau ln(d / 1 s) over a window of contiguous samples
-               (`fit_tau`): the widest window, at least fit_min_points, whose max
-               |residual| <= max(fit_abs_tol_ps, fit_rel_tol x the tcq span of the window).
+               t_meta and the samples share numerics).  On the new side (d > 0) the
+               resolution time of a flop is clock-to-Q (50 % of Q, from the capture edge,
+               last crossing).  With `probe` (a node of the first stage's master latch, e.g.
+               mb) its resolution time is also measured on both sides: the last crossing,
+               after the capture edge, of 80 % (it settles high) or 20 % of VPWR (it
+               settles low); a chain's tau comes from it.  Fit tcq = t0 - tau ln(d / 1 s)
+               over a window of contiguous samples (`fit_tau`): the widest window, at least
+               fit_min_points, whose max |residual| <= max(fit_abs_tol_ps, fit_rel_tol x
+               the tcq span of the window).
   MTBF         a data edge at |d| < w makes the resolution time exceed t; from the fit,
                w(t) = exp((t0 - t) / tau).  With both sides counted (the old side is
                assumed to mirror the new one) the window is 2 w, so for a budget
                t = tcq_nom + t_r:  MTBF = exp(t_r / tau) / (T0 f_clk f_data),
                T0 = 2 exp((t0 - tcq_nom) / tau)  (t0, tau from the same fit, tcq_nom the
-               far-offset clock-to-Q of the same edge).  t_r = max(1, N - 1) / f_clk -
-               tcq_nom - setup (the flop in a 2-flop synchroniser: one period less its
-               own clock-to-Q and the next flop's setup, taken as its own).  The reported
-               MTBF is the worse of the rise and fall fits.
+               far-offset clock-to-Q of the same edge; for a chain the probe fit at
+               d_max_s, so T0 = 2 d_max_s).  t_r = max(1, N - 1) / f_clk - tcq - setup
+               (the flop in a 2-flop synchroniser: one period less its own clock-to-Q and
+               the next flop's setup, taken as its own).  The reported MTBF is the worse
+               of the rise and fall fits.  Not given for a cell with mtbf=False (the
+               level-shifting ones: their setup holds the converter delay).
 """
 from __future__ import annotations
 
@@ -112,8 +133,9 @@ BENCH_ALL = ("clkq", "constraints", "tau", "reset")
 META_KINDS = ("mr", "mf")
 RESET_KINDS = ("rc", "rm")
 # settings not in benches/flop.toml (a key of the same name there wins)
-DEFAULTS = {"omp_threads": 1,           # OpenMP threads per ngspice process (one process
-                                        # per cell and corner, as many as cores in parallel)
+DEFAULTS = {"ngspice_threads": 1,       # ngspice's num_threads (OpenMP; its default is 2):
+                                        # one process per cell and corner, many in parallel;
+                                        # 1 thread was also faster for one small deck
             "hold_fail_pulse_ns": 0.25}  # the hold bracket's failing end (see characterise)
 
 
@@ -366,8 +388,9 @@ class FlopSession:
         self.wd = BUILD / "sim" / f"{tag}_{corner}"
         self.wd.mkdir(parents=True, exist_ok=True)
         init = ngspice.models().parent / "spinit"
-        if init.exists():
-            (self.wd / ".spiceinit").write_text(init.read_text())
+        text = init.read_text() if init.exists() else ""
+        nt = {**DEFAULTS, **cfg}["ngspice_threads"]
+        (self.wd / ".spiceinit").write_text(text + f"\nset num_threads={int(nt)}\n")
         self.s = Session(self.wd)
         self.runs = 0
         self.loaded = None
@@ -741,9 +764,7 @@ def _ns(v):
 
 def _job(corner: str, cells: list[FlopCell], tag: str, benches=BENCH_ALL):
     """One process: one libngspice session for `cells` at `corner`."""
-    import os
     cfg = {**DEFAULTS, **config()}
-    os.environ.setdefault("OMP_NUM_THREADS", str(cfg["omp_threads"]))
     t0 = time.time()
     sess = FlopSession(corner, cells, cfg, tag)
     out = characterise(sess, benches)
@@ -763,7 +784,6 @@ def run_corners(cells: list[FlopCell], corner_names=CORNERS, tag: str = "flop",
     (per corner with per_cell=False), `workers` (default: the cores) in parallel; a cell's
     circuit then holds only its own instances, so its time steps do not depend on the
     other cells of the run."""
-    import os
     import multiprocessing as mp
     allc = corners()
     for c in corner_names:
@@ -773,19 +793,50 @@ def run_corners(cells: list[FlopCell], corner_names=CORNERS, tag: str = "flop",
     if len(set(names)) != len(names):
         raise BadInput(Path(names[0]), "cell names must be unique")
     if per_cell:
-        # the slow ones first: long flush clock, more stages
-        order = sorted(cells, key=lambda c: (-(c.flush_ns or 0), -c.stages))
-        jobs = [(corner, [c], f"{tag}_{c.name}") for c in order for corner in corner_names]
+        # the slow ones first: tau benches, long D offsets, more stages
+        cost = lambda c: (2 if c.tau else 1) * c.stages * (3 if c.flush_ns else 1)
+        order = sorted(cells, key=lambda c: -cost(c))
+        jobs = []
+        for c in order:
+            for corner in corner_names:
+                b = tuple(benches)
+                if c.flush_ns and c.has_reset() and "reset" in b:
+                    # RESET_B does not pass the converter: recovery/removal in a job of
+                    # their own at the normal far offsets (D held high throughout)
+                    import dataclasses
+                    cr = dataclasses.replace(c, flush_ns=None, max_step_ps=None, tau=False,
+                                             notes=[])
+                    jobs.append((corner, [cr], f"{tag}_{c.name}_reset", ("clkq", "reset"), "reset"))
+                    b = tuple(x for x in b if x != "reset")
+                jobs.append((corner, [c], f"{tag}_{c.name}", b, "main"))
     else:
-        jobs = [(corner, cells, tag) for corner in corner_names]
+        jobs = [(corner, cells, tag, tuple(benches), "main") for corner in corner_names]
+    jobs.sort(key=lambda j: j[4] != "main")
     n = workers or min(len(jobs), os.cpu_count() or 1)
     res = {corner: {} for corner in corner_names}
+    parts = []
     # a fresh (forked) process per job: libngspice allows one session per process
     with mp.get_context("fork").Pool(n, maxtasksperchild=1) as pool:
-        futs = [pool.apply_async(_job, (corner, cs, tg, tuple(benches))) for corner, cs, tg in jobs]
-        for f in futs:
+        futs = [(pool.apply_async(_job, (corner, cs, tg, b)), part)
+                for corner, cs, tg, b, part in jobs]
+        for f, part in futs:
             corner, out = f.get()
-            res[corner].update(out)
+            if part == "main":
+                res[corner].update(out)
+            else:
+                parts.append((corner, out))
+    for corner, out in parts:
+        for n_, r in out.items():
+            m = res[corner][n_]
+            m["recovery_ns"], m["removal_ns"] = r["recovery_ns"], r["removal_ns"]
+            m["reset_bench"] = {"bench": r["bench"], "d_high_v": r["d_high_v"],
+                                "clk_q_rise_ns": r["clk_q_rise_ns"], "runs": r["runs"],
+                                "seconds": r["seconds"]}
+            m["notes"] += [f"recovery/removal: {x}" for x in r["notes"]]
+            m["notes"].append(f"recovery/removal benched in a separate session with D far "
+                              f"offsets {r['bench']['far_offset_ns']:g} ns and max step "
+                              f"{r['bench']['max_step_ps']:g} ps (D held high at the stated "
+                              "swing, settled)")
     # keep the cells' order
     return {corner: {n_: res[corner][n_] for n_ in names if n_ in res[corner]}
             for corner in corner_names}

@@ -122,10 +122,17 @@ def ratios(res: dict) -> list[str]:
             ta, tr = (m.get("tau") or {}).get("tau_ps"), (ref.get("tau") or {}).get("tau_ps")
             if ta is not None and tr is not None:
                 q = ta / tr
-                rows.append(f"| avmhdff_1 tau / dfxtp_1 tau | {corner} | {ta:.1f} / {tr:.1f} ps = "
+                ea, er = m["tau"]["edge"], ref["tau"]["edge"]
+                rows.append(f"| avmhdff_1 tau / dfxtp_1 tau | {corner} | {ta:.1f} (D {ea}) / {tr:.1f} (D {er}) ps = "
                             f"**{q:.2f}** | <= {AIM_TAU_RATIO} | {'met' if q <= AIM_TAU_RATIO else 'NOT met'} |")
             else:
                 rows.append(f"| avmhdff_1 tau / dfxtp_1 tau | {corner} | not measured | <= {AIM_TAU_RATIO} | - |")
+            pa = (m.get("tau") or {}).get("tau_probe_new_ps")
+            pr = (ref.get("tau") or {}).get("tau_probe_new_ps")
+            if pa is not None and pr is not None:
+                q = pa / pr
+                rows.append(f"| (the same from the master probes) | {corner} | {pa:.1f} / {pr:.1f} ps = "
+                            f"{q:.2f} | <= {AIM_TAU_RATIO} | {'met' if q <= AIM_TAU_RATIO else 'NOT met'} |")
     a = None
     for by in res.values():
         if "avsync2_1" in by:
@@ -251,9 +258,13 @@ def markdown(raw: dict) -> str:
                      f"| {_f(_ps(r.get('setup_rise_ns')))}/{_f(_ps(r.get('setup_fall_ns')))} "
                      f"| {_f(_ps(r.get('hold_rise_ns')))}/{_f(_ps(r.get('hold_fall_ns')))} "
                      f"| {rr} | {tau} | {tp} | {rng} | {resid} | {_mtbf(t)} |")
-    L += ["", "Level-shifting cells: D swing " + "; ".join(
-        f"{c} {', '.join(f'{k} {res[k][c]['d_high_v']:g} V' for k in corners if c in res[k])}"
-        for c in cells if any(c in res[k] and res[k][c]['d_high_v'] < res[k][c]['vdd'] for k in corners)) + ".",
+    ls = []
+    for c in cells:
+        lv = [f"{k} {res[k][c]['d_high_v']:g} V" for k in corners
+              if c in res[k] and res[k][c]["d_high_v"] < res[k][c]["vdd"]]
+        if lv:
+            ls.append(f"{c} {', '.join(lv)}")
+    L += ["", "D swing of the level-shifting cells: " + ("; ".join(ls) or "none") + ".",
           "",
           "## Against the aims",
           "",

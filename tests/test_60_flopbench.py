@@ -1,5 +1,6 @@
-"""Flop benches (avlint/flopbench.py): the tau fit, the bisection helper, and one
-end-to-end run on the kit's dfxtp_1 at tt against the kit's tt Liberty."""
+"""Flop benches (avlint/flopbench.py): the tau fit and its comparator, the bisection
+helper, the stimulus of stages/reset/reduced-swing cells, and one cheap end-to-end run
+(the kit's dfxtp_1, tt, clock-to-Q only) against the kit's tt Liberty."""
 from __future__ import annotations
 
 import math
@@ -73,13 +74,99 @@ def test_ports_and_roles():
     assert c.connect(nets) == "c d r g nb pb p q"
 
 
+def test_fit_rejects_curved_data():
+    """Data that is not linear in ln d (here quadratic) must not fit within 1 ps / 1 %
+    over a wide window: the fit comparator has to be able to fail."""
+    d = np.logspace(-15, -11, 12)
+    x = np.log(d / 1e-13)
+    t = 0.5e-9 - 40e-12 * x + 8e-12 * x ** 2
+    f = fb.fit_tau(d, t, 5, 1e-12, 0.01)
+    assert f is None or f["points"] < 8
+    f_all = fb.fit_tau(d, t, 12, 1e-12, 0.01)
+    assert f_all is None
+
+
+def _sess(N=2, flush=None, corner="tt_025C_1v80", vdd=1.8):
+    """A FlopSession without ngspice: only its stimulus arithmetic."""
+    cfg = fb.config()
+    s = fb.FlopSession.__new__(fb.FlopSession)
+    s.corner, s.vdd, s.cfg = corner, vdd, cfg
+    s.T = cfg["period_ns"] * 1e-9
+    s.Tf = cfg["flush_period_ns"] * 1e-9
+    s.far = max(s.Tf, (flush or 0) * 1e-9) / 2
+    s.gap = s.far + s.Tf / 2
+    s.tr = cfg["slew_ps"] * 1e-12 / 0.6
+    s.first = cfg["first_edge_ns"] * 1e-9
+    s.N = N
+    s.Ec = s.edge50(N)
+    s.tP = s.Ec + s.T / 2 - s.tr / 2 - 5e-12
+    return s
+
+
+def _pulse(text):
+    return [float(x) for x in text.split()]
+
+
+def test_clock_stages_and_check_times():
+    s = _sess(N=3)
+    Tf, T = s.Tf, s.T
+    assert s.edge50(1) - s.edge50(0) == pytest.approx(Tf)
+    assert s.Ec - s.edge50(2) == pytest.approx(Tf)          # gap = flush period
+    assert s.edge50(4) - s.Ec == pytest.approx(T)
+    c1 = fb.FlopCell("f", "f", "", stages=1)
+    c3 = fb.FlopCell("s", "s", "", stages=3)
+    assert s.eq(c1) == pytest.approx(s.Ec)
+    assert s.eq(c3) == pytest.approx(s.Ec + 2 * T)            # Q an edge later per stage
+    assert s.tchk(c1) < s.Ec + T / 2 < s.eq(c1) + T           # before CLK falls
+    assert s.tchk(c3) > s.eq(c3)
+
+
+def test_reduced_swing_and_long_offsets():
+    """A level-shifting cell: D swings to its stated level; its far offsets (half its
+    bench clock) keep D's early change after the last flush edge."""
+    s = _sess(N=2, flush=200.0)
+    c = fb.FlopCell("ls", "ls", "", stages=2, d_swing={"tt_025C_1v80": 0.45})
+    assert s.dhigh(c) == 0.45
+    v1, v2, td, tr, tf, pw, per = _pulse(s.pulse(c, "sr", s.far))
+    assert (v1, v2) == (0.0, 0.45)
+    assert td + tr / 2 == pytest.approx(s.Ec - s.far)
+    assert s.Ec - s.far > s.edge50(s.N - 1)
+    # hold: D at the opposite value from far before the edge, back x after it
+    v1, v2, td, tr, tf, pw, per = _pulse(s.pulse(c, "hr", 30e-12))
+    assert (v1, v2) == (0.45, 0.0)
+    assert td + tr + pw + tr / 2 == pytest.approx(s.Ec + 30e-12)
+    full = fb.FlopCell("f", "f", "", stages=2)
+    assert s.dhigh(full) == 1.8
+
+
+def test_reset_kinds_and_pulses():
+    text = ".subckt r CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n"
+    c = fb.FlopCell("r", "r", text, stages=2, probe="f0_mb")
+    assert c.has_reset()
+    assert c.kinds() == ("sr", "sf", "hr", "hf", "mr", "mf", "rc", "rm")
+    assert c.kinds(("clkq",)) == ("sr", "sf")
+    c.tau = False
+    assert "mr" not in c.kinds()
+    chain = fb.FlopCell("x", "x", ".subckt x CLK D VGND VNB VPB VPWR Q\n.ends\n", stages=2)
+    assert not chain.has_reset()
+    assert chain.kinds() == ("sr", "sf", "hr", "hf")          # a chain without a probe: no tau
+    s = _sess(N=2)
+    v1, v2, td, tr, *_ = _pulse(s.pulse(c, "rc", 100e-12))    # RESET_B rises 100 ps before
+    assert (v1, v2) == (0.0, 1.8) and td + tr / 2 == pytest.approx(s.Ec - 100e-12)
+    v1, v2, td, tr, *_ = _pulse(s.pulse(c, "rm", 100e-12))    # ... 100 ps after
+    assert td + tr / 2 == pytest.approx(s.Ec + 100e-12)
+
+
 def test_kit_dfxtp_tt_clk_q_against_liberty():
+    """Cheap end-to-end: one cell, one corner, clock-to-Q only (one transient)."""
     need_tool("ngspice")
     root = need_kit()
     from avlint.readers.liberty import read_liberty
     cfg = fb.config()
-    res = fb.run_corners([fb.kit_cell("sky130_fd_sc_hd__dfxtp_1")], ("tt_025C_1v80",), tag="flop_test")
+    res = fb.run_corners([fb.kit_cell("sky130_fd_sc_hd__dfxtp_1")], ("tt_025C_1v80",),
+                         tag="flop_test", benches=("clkq",), workers=1)
     r = res["tt_025C_1v80"]["sky130_fd_sc_hd__dfxtp_1"]
+    assert r["runs"] == 1
     lib = read_liberty(root / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib")
     arc = next(a for a in lib.cell("sky130_fd_sc_hd__dfxtp_1").arcs if a.pin == "Q" and a.related == "CLK")
     cin = lib.cell(cfg["load_cell"])
@@ -90,5 +177,4 @@ def test_kit_dfxtp_tt_clk_q_against_liberty():
         sim_ns = r[f"clk_q_{edge}_ns"]
         assert sim_ns is not None
         assert lib_ns / 2 <= sim_ns <= 2 * lib_ns, (edge, sim_ns, lib_ns)
-    assert r["setup_rise_ns"] is not None and r["hold_rise_ns"] is not None
-    assert r["tau"] is not None and 5 < r["tau"]["tau_ps"] < 500
+    assert r["setup_rise_ns"] is None and r["tau"] is None     # not benched here
