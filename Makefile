@@ -57,8 +57,8 @@ clean: ## remove build/
 .PHONY: help setup test cells drc lvs sim lef swing plots equiv check kitcheck bench clean
 
 CORNERS ?= tt_025C_1v80,ss_100C_1v60
-LIBKINDS ?= converter
-lib: ## characterise cells/<cell>/<cell>__<corner>.lib on the RC-extracted netlists (CORNERS=a,b LIBKINDS="converter sync flop")
+LIBKINDS ?= converter sync flop
+lib: ## characterise cells/<cell>/<cell>__<corner>.lib on the RC-extracted netlists (CORNERS=a,b LIBKINDS="converter" to pick kinds)
 	$(PYTHON) -m avlint.charlib $(CELLS) --corners $(CORNERS) --kind $(LIBKINDS)
 
 sta: ## OpenSTA: each cells/*/*.lib reads without Warning/Error and times between kit buf_1 cells

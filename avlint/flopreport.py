@@ -23,8 +23,14 @@ from .model import BadInput
 
 REPORTS = ROOT / "reports"
 RAW = BUILD / "flops" / "flops.json"
-OURS = ("avmhdff_1", "avmhdff_2", "avsync2_1", "avsync2_2", "avsync3_1", "avsync2rn_1",
-        "avsync3rn_1", "avlssync2_1", "avlssync2rn_1")
+
+
+def ours() -> list[str]:
+    """Every clocked cell of cells/ (cell.toml [cell] kind flop or sync)."""
+    from . import flow, sim
+    return [c for c in flow.all_cells() if sim.cell_info(c)["cell"]["kind"] in ("flop", "sync")]
+
+
 KIT = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_1")
 REF = "sky130_fd_sc_hd__dfxtp_1"
 ROW_UM = 2.72
@@ -304,7 +310,8 @@ def markdown(raw: dict) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--cells", nargs="*", default=list(OURS))
+    ap.add_argument("--cells", nargs="*", default=None,
+                    help="default: every flop/sync cell of cells/")
     ap.add_argument("--corners", nargs="*", default=list(fb.CORNERS))
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--no-tau", nargs="*", default=[], metavar="CELL")
@@ -315,7 +322,7 @@ def main(argv=None) -> int:
         if a.src:
             raw = json.loads(a.src.read_text())
         else:
-            raw = run(a.cells, a.corners, a.workers, a.no_tau)
+            raw = run(a.cells if a.cells else ours(), a.corners, a.workers, a.no_tau)
             RAW.parent.mkdir(parents=True, exist_ok=True)
             RAW.write_text(json.dumps(raw, indent=1) + "\n")
     except BadInput as e:

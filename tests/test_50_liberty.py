@@ -33,11 +33,9 @@ def _cell_of(p: Path) -> str:
 
 
 def test_committed_liberty_exists_for_each_characterised_cell():
-    """Every converter with a cell.toml has tt and ss Liberty (make lib)."""
+    """Every cell with a cell.toml (converters, flops, synchronisers) has tt and ss
+    Liberty (make lib)."""
     for t in CELLS.glob("*/cell.toml"):
-        info = tomllib.loads(t.read_text())
-        if info.get("cell", {}).get("kind") != "converter":
-            continue
         if not (t.parent / f"{t.parent.name}.cdl").exists():
             continue                 # not yet a finished cell
         for corner in charlib.DEFAULT_CORNERS:
