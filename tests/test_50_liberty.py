@@ -51,9 +51,20 @@ def test_parses_and_mirrors_kit_header(path):
     lf = libr.read_liberty(path)
     cell = lf.cell(_cell_of(path))
     assert cell.arcs, "no timing arcs"
+    info = tomllib.loads((CELLS / _cell_of(path) / "cell.toml").read_text())["cell"]
+    if info["kind"] != "converter":      # clocked: clock-to-Q, setup and hold at least
+        types = {a.timing_type for a in cell.arcs}
+        assert {"rising_edge", "setup_rising", "hold_rising"} <= types, types
     for a in cell.arcs:
+        if not a.is_delay:
+            continue
+        # a clear arc (RESET_B -> Q) only falls; every other delay arc rises and falls
+        need = (a.fall,) if a.timing_type == "clear" else (a.rise, a.fall)
+        assert all(t is not None for t in need), (a.pin, a.related, a.timing_type)
         for t in (a.rise, a.fall):
-            assert t is not None and t.values.shape == (len(t.slew), len(t.load))
+            if t is None:
+                continue
+            assert t.values.shape == (len(t.slew), len(t.load))
             # a converter can switch before A reaches 50 % of its swing (negative delay at slow
             # slews), but never before A starts to move: delay > -(ramp / 2) = -slew / 1.2
             for k, slew in enumerate(t.slew):
@@ -76,11 +87,16 @@ def test_parses_and_mirrors_kit_header(path):
 def test_states_reduced_swing_and_supplies(path):
     cell, corner = _cell_of(path), path.stem.split("__")[-1]
     info = tomllib.loads((CELLS / cell / "cell.toml").read_text())
-    if info["cell"]["kind"] != "converter":
-        pytest.skip("not a converter")
     corners = tomllib.loads((ROOT / "benches" / "corners.toml").read_text())
     vdd = corners[corner]["vdd"]
     text = path.read_text()
+    assert re.search(rf"nom_voltage : {vdd}\b", text)
+    for pg in ("VPWR", "VGND", "VPB", "VNB"):
+        assert f'voltage_map("{pg}"' in text and f'pg_pin ("{pg}")' in text
+    if "swing" not in info:          # full-swing inputs: no input_voltage group
+        assert "input_voltage" not in text
+        return
+    # a converter's A, a level-shifting synchroniser's D: the stated reduced swing
     sw = info["swing"][corner]
     vin = re.search(r'input_voltage \("([^"]+)"\) \{(.*?)\}', text, re.S)
     assert vin, "no input_voltage group"
@@ -88,9 +104,6 @@ def test_states_reduced_swing_and_supplies(path):
     assert vals["vih"] == pytest.approx(sw) and vals["vil"] == 0.0 and vals["vimax"] == pytest.approx(vdd)
     pin_a = re.search(r'pin \("%s"\) \{.*?\n        \}' % info["cell"]["input"], text, re.S).group(0)
     assert f'input_voltage : "{vin.group(1)}"' in pin_a
-    assert re.search(rf"nom_voltage : {vdd}\b", text)
-    for pg in ("VPWR", "VGND", "VPB", "VNB"):
-        assert f'voltage_map("{pg}"' in text and f'pg_pin ("{pg}")' in text
 
 
 # ---------------------------------------------------------------- OpenSTA
