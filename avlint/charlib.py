@@ -43,7 +43,7 @@ import sys
 import threading
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -819,17 +819,22 @@ def run_corner(specs: list[Spec], corner: str, cn: dict, cfg: dict, workdir: Pat
     for s in specs:
         fn = seq_benches if s.seq else comb_benches
         benches += fn(s, corner, cn, cfg, len(benches))
-    mine = [b for b in benches if (b.kind == "con") == (part == "con")]
+    con = part.startswith("con")
+    mine = [b for b in benches if (b.kind == "con") == con]
+    if con and part != "con":                  # "con<k>/<n>": every n-th trial from k
+        k, n = (int(x) for x in part[3:].split("/"))
+        mine = mine[k::n]
     out = {"tables": {}, "benches": benches, "con": {}}
     if not mine:
         return out
     sp = cfg["spice"]
     t0 = time.time()
     deck = deck_header(corner, cn, specs) + [b.circuit for b in mine] + [".end"]
-    sess = Session("\n".join(deck) + "\n", workdir, f"{tag}_{corner}_{part}", threads=threads)
+    sess = Session("\n".join(deck) + "\n", workdir, f"{tag}_{corner}_{part.replace('/', 'of')}",
+                   threads=threads)
     try:
         sess.cmd([f"option {k}={v}" for k, v in sp["options"].items()])
-        if part == "con":
+        if con:
             out["con"] = _bisect(sess, mine, cfg)
             n_runs = out["con"].pop("_runs")
         else:
@@ -1188,29 +1193,47 @@ def cpus() -> int:
 
 
 def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jobs: int,
-                 workdir: Path, tag: str, threads: int = 0) -> dict[tuple[str, str], str]:
-    """Run every corner (in parallel) and return {(cell, corner): Liberty text}.  Nothing is
-    written here."""
+                 workdir: Path, tag: str, threads: int = 0, con_split: int = 1,
+                 done=None) -> dict[tuple[str, str], str]:
+    """Run every corner (in parallel) and return {(cell, corner): Liberty text}.  The
+    constraint trials of a deck are split over con_split ngspice sessions (each bisects its
+    share; the trials are independent instances).  Nothing is written here: done(texts), if
+    given, is called with a deck's {(cell, corner): text} as soon as all its sessions end."""
     digests = {(s.name, c): inputs_hash(s, c) for s in specs for c in corners}
 
     groups = session_groups(specs, corners[0], cns[corners[0]], cfg)
-    tasks = [(c, g, part) for c in corners for g in range(len(groups))
-             for part in (("tables", "con") if any(s.seq for s in groups[g]) else ("tables",))]
+    cons = [f"con{k}/{con_split}" for k in range(con_split)] if con_split > 1 else ["con"]
+    tasks = [(c, g, part) for g in range(len(groups)) for c in corners
+             for part in (cons + ["tables"] if any(s.seq for s in groups[g]) else ["tables"])]
+    # the longest sessions first: constraint bisections of the largest decks
+    size = {g: sum(len((seq_benches if s.seq else comb_benches)(s, corners[0], cns[corners[0]], cfg, 0))
+                   for s in grp) for g, grp in enumerate(groups)}
+    tasks.sort(key=lambda t: (not t[2].startswith("con"), -size[t[1]]))
     workers = max(1, min(jobs, len(tasks)))
     threads = threads or max(1, cpus() // workers)
+    left = {g: sum(1 for t in tasks if t[1] == g) for g in range(len(groups))}
 
     def one(task):
         c, g, part = task
         return task, run_corner(groups[g], c, cns[c], cfg, workdir, f"{tag}{g}", part, threads)
 
-    res = {}
+    res, out = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        for (c, g, part), r in ex.map(one, tasks):
-            d = res.setdefault((c, g), r)
+        for fut in as_completed([ex.submit(one, t) for t in tasks]):
+            (c, g, part), r = fut.result()
+            d = res.setdefault((c, g), {"tables": {}, "con": {}, "benches": r["benches"]})
             d["tables"].update(r["tables"])
+            refs = r["con"].pop("_refs", {})
             d["con"].update(r["con"])
-    return {(s.name, c): library(s, c, cns[c], cfg, res[(c, g)], digests[(s.name, c)])
-            for g, grp in enumerate(groups) for s in grp for c in corners}
+            d["con"].setdefault("_refs", {}).update(refs)
+            left[g] -= 1
+            if left[g] == 0:
+                texts = {(s.name, cc): library(s, cc, cns[cc], cfg, res[(cc, g)], digests[(s.name, cc)])
+                         for s in groups[g] for cc in corners}
+                out.update(texts)
+                if done:
+                    done(texts)
+    return out
 
 
 def session_groups(specs: list[Spec], corner: str, cn: dict, cfg: dict) -> list[list[Spec]]:
@@ -1313,6 +1336,8 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=cpus(), help="ngspice sessions run in parallel")
     ap.add_argument("--threads", type=int, default=0,
                     help="OpenMP threads per ngspice session (default: CPUs / sessions at once)")
+    ap.add_argument("--con-split", type=int, default=4,
+                    help="ngspice sessions sharing one deck's constraint trials (default %(default)s)")
     ap.add_argument("--cells-dir", type=Path, default=CELLS)
     ap.add_argument("--build-dir", type=Path, default=BUILD)
     ap.add_argument("--config", type=Path, default=CHAR)
@@ -1338,13 +1363,17 @@ def main(argv=None) -> int:
             workdir = a.build_dir / "charlib"
         for s in specs:
             print(f"{s.name}: {s.kind}, {s.netlist}", flush=True)
-        libs = characterise(specs, corners, cfg, cns, a.jobs, workdir, "kit" if a.kit else "lib", a.threads)
-        # everything simulated: now write (each file through a temporary file and a rename)
-        for s in specs:
-            for c in corners:
-                p = s.lib_path(c)
-                write_atomic(p, libs[(s.name, c)])
-                print(f"  wrote {p}", flush=True)
+        paths = {(s.name, c): s.lib_path(c) for s in specs for c in corners}
+
+        def write(texts):
+            # a deck's cells fully simulated: write them (each file through a temporary
+            # file and a rename), so a long run keeps what it finished
+            for key, text in texts.items():
+                write_atomic(paths[key], text)
+                print(f"  wrote {paths[key]}", flush=True)
+
+        characterise(specs, corners, cfg, cns, a.jobs, workdir, "kit" if a.kit else "lib",
+                     a.threads, a.con_split, write)
         if a.compare:
             for s in specs:
                 if "tt_025C_1v80" in corners:

@@ -95,6 +95,7 @@ from .model import BadInput
 from .tools import ngspice
 
 BENCHES = ROOT / "benches"
+JOBS = BUILD / "flops" / "jobs"
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 KINDS = ("sr", "sf", "hr", "hf", "mr", "mf")
 ROLES = ("CLK", "D", "Q", "RESET_B", "VPWR", "VGND", "VPB", "VNB")
@@ -763,8 +764,21 @@ def _ns(v):
 
 
 def _job(corner: str, cells: list[FlopCell], tag: str, benches=BENCH_ALL):
-    """One process: one libngspice session for `cells` at `corner`."""
+    """One process: one libngspice session for `cells` at `corner`.  Its result is kept in
+    build/flops/jobs/, keyed by everything it depends on (corner, benches, bench
+    configuration, the cells with their netlists), so an interrupted run resumes there."""
     cfg = {**DEFAULTS, **config()}
+    import dataclasses
+    import hashlib
+    key = hashlib.sha256(json.dumps([corner, list(benches), cfg, corners().get(corner),
+                                     [dataclasses.asdict(c) for c in cells]],
+                                    sort_keys=True, default=str).encode()).hexdigest()[:16]
+    cache = JOBS / f"{tag}_{corner}_{key}.json"
+    if cache.exists():
+        out = json.loads(cache.read_text())
+        print(f"  flopbench {corner} {' '.join(c.name for c in cells)}: kept from {cache.name}",
+              flush=True)
+        return corner, out
     t0 = time.time()
     sess = FlopSession(corner, cells, cfg, tag)
     out = characterise(sess, benches)
@@ -775,6 +789,10 @@ def _job(corner: str, cells: list[FlopCell], tag: str, benches=BENCH_ALL):
         r["seconds"] = round(dt, 1)
     print(f"  flopbench {corner} {' '.join(c.name for c in cells)}: {sess.runs} transients, "
           f"{dt:.1f} s", flush=True)
+    JOBS.mkdir(parents=True, exist_ok=True)
+    tmp = cache.with_suffix(".tmp")
+    tmp.write_text(json.dumps(out))
+    tmp.replace(cache)
     return corner, out
 
 
