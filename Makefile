@@ -71,7 +71,9 @@ sta: ## OpenSTA: each cells/*/*.lib reads without Warning/Error and times betwee
 # avlint/flopbench.py our_cell)
 FLOPNOTAU ?= avmhdff_2 avsync2_2 avsync3_1 avsync3rn_1
 FLOPWORKERS ?= 7
+# tau at tt only (the aims compare tau at tt); FLOPTAUCORNERS= benches it at every corner
+FLOPTAUCORNERS ?= tt_025C_1v80
 flops: ## flop/synchroniser benches at tt and ss with kit dfxtp_1/dfrtp_1: reports/<cell>.json, reports/flops.md, build/plots/<cell>_tau.png
-	$(PYTHON) -m avlint.flopreport --workers $(FLOPWORKERS) $(if $(strip $(FLOPNOTAU)),--no-tau $(FLOPNOTAU))
+	$(PYTHON) -m avlint.flopreport --workers $(FLOPWORKERS) $(if $(strip $(FLOPNOTAU)),--no-tau $(FLOPNOTAU)) $(if $(strip $(FLOPTAUCORNERS)),--tau-corners $(FLOPTAUCORNERS))
 
 .PHONY: flops

@@ -797,11 +797,13 @@ def _job(corner: str, cells: list[FlopCell], tag: str, benches=BENCH_ALL):
 
 
 def run_corners(cells: list[FlopCell], corner_names=CORNERS, tag: str = "flop",
-                benches=BENCH_ALL, workers: int | None = None, per_cell: bool = True) -> dict:
+                benches=BENCH_ALL, workers: int | None = None, per_cell: bool = True,
+                tau_corners=None) -> dict:
     """{corner: {cell: result}}.  One process (one libngspice session) per cell and corner
     (per corner with per_cell=False), `workers` (default: the cores) in parallel; a cell's
     circuit then holds only its own instances, so its time steps do not depend on the
-    other cells of the run."""
+    other cells of the run.  tau_corners (default: all) limits the tau bench to those
+    corners."""
     import multiprocessing as mp
     allc = corners()
     for c in corner_names:
@@ -815,13 +817,17 @@ def run_corners(cells: list[FlopCell], corner_names=CORNERS, tag: str = "flop",
         cost = lambda c: (2 if c.tau else 1) * c.stages * (3 if c.flush_ns else 1)
         order = sorted(cells, key=lambda c: -cost(c))
         jobs = []
-        for c in order:
+        import dataclasses
+        for c0 in order:
             for corner in corner_names:
+                c = c0
+                if c.tau and tau_corners is not None and corner not in tau_corners:
+                    c = dataclasses.replace(c, tau=False, notes=c.notes + [
+                        f"tau benched at {', '.join(tau_corners)} only in this run"])
                 b = tuple(benches)
                 if c.flush_ns and c.has_reset() and "reset" in b:
                     # RESET_B does not pass the converter: recovery/removal in a job of
                     # their own at the normal far offsets (D held high throughout)
-                    import dataclasses
                     cr = dataclasses.replace(c, flush_ns=None, max_step_ps=None, tau=False,
                                              notes=[])
                     jobs.append((corner, [cr], f"{tag}_{c.name}_reset", ("clkq", "reset"), "reset"))

@@ -42,14 +42,14 @@ SYNC_AREA_BASE = 40.0
 AIM_CLKQ_RATIO = 1.2       # clock-to-Q / dfxtp_1 clock-to-Q
 
 
-def run(cells: list[str], corners, workers=None, no_tau=()) -> dict:
+def run(cells: list[str], corners, workers=None, no_tau=(), tau_corners=None) -> dict:
     flops = [fb.kit_cell(k) for k in KIT] + [fb.our_cell(c) for c in cells]
     for c in flops:
         if c.name in no_tau:
             c.tau = False
             c.notes.append("tau not benched in this run (--no-tau)")
     t0 = time.time()
-    res = fb.run_corners(flops, corners, workers=workers)
+    res = fb.run_corners(flops, corners, workers=workers, tau_corners=tau_corners)
     wall = time.time() - t0
     import os
     return {"wall_s": round(wall, 1), "workers": workers or os.cpu_count(),
@@ -315,6 +315,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="*", default=list(fb.CORNERS))
     ap.add_argument("--workers", type=int, default=None)
     ap.add_argument("--no-tau", nargs="*", default=[], metavar="CELL")
+    ap.add_argument("--tau-corners", nargs="*", default=None, metavar="CORNER",
+                    help="bench tau at these corners only (default: every corner)")
     ap.add_argument("--from", dest="src", type=Path, help="rewrite the reports from this raw JSON")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -322,7 +324,7 @@ def main(argv=None) -> int:
         if a.src:
             raw = json.loads(a.src.read_text())
         else:
-            raw = run(a.cells if a.cells else ours(), a.corners, a.workers, a.no_tau)
+            raw = run(a.cells if a.cells else ours(), a.corners, a.workers, a.no_tau, a.tau_corners)
             RAW.parent.mkdir(parents=True, exist_ok=True)
             RAW.write_text(json.dumps(raw, indent=1) + "\n")
     except BadInput as e:
