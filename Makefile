@@ -36,8 +36,10 @@ lef: ## write cells/<cell>/<cell>.lef with Magic (committed; a test compares it 
 swing: ## sweep the converters' input swing at tt and ss: reports/<cell>.json, reports/converters.md
 	$(PYTHON) -m avlint.swing $(filter-out all,$(CELLS))
 
-plots: ## PNG plots under build/plots/: delay and static current against swing
+plots: ## PNG plots under build/plots/: delay and static current against swing; clock-to-Q against offset with the tau fits (from the last make flops)
 	$(PYTHON) -m avlint.swing --plots $(filter-out all,$(CELLS))
+	@if [ -f build/flops/flops.json ]; then $(PYTHON) -m avlint.flopreport --from build/flops/flops.json --plots-only; \
+	else echo "plots: no build/flops/flops.json, so no tau plots: run make flops first"; fi
 
 equiv: ## post-extraction sim against the Verilog models at tt and ss (clocked cells too)
 	$(PYTHON) -m avlint.equiv $(CELLS)

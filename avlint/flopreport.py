@@ -317,6 +317,8 @@ def main(argv=None) -> int:
     ap.add_argument("--no-tau", nargs="*", default=[], metavar="CELL")
     ap.add_argument("--tau-corners", nargs="*", default=None, metavar="CORNER",
                     help="bench tau at these corners only (default: every corner)")
+    ap.add_argument("--plots-only", action="store_true",
+                    help="with --from: only the plots build/plots/<cell>_tau.png")
     ap.add_argument("--from", dest="src", type=Path, help="rewrite the reports from this raw JSON")
     a = ap.parse_args(argv)
     t0 = time.time()
@@ -330,6 +332,10 @@ def main(argv=None) -> int:
     except BadInput as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
+    if a.plots_only:
+        for p in fb.plots(raw["results"]):
+            print(f"plot: {p.relative_to(ROOT)}")
+        return 0
     for p in write_json(raw):
         print(f"wrote {p.relative_to(ROOT)}")
     md = markdown(raw)

@@ -30,8 +30,8 @@ into Liberty by our own characteriser, and checked by `avlint check`.
 | `make lib` | `cells/<cell>/<cell>__{tt_025C_1v80,ss_100C_1v60}.lib` by `avlint/charlib.py` for every cell (`LIBKINDS=converter` for the converters alone: about 2.5 min on 2 cores; the ten clocked cells take about 2.5 h on 8 cores) |
 | `make sta` | OpenSTA reads every Liberty file (any Warning fails) and times each cell between kit buffers |
 | `make swing` | the converters' input-swing sweep at tt and ss: `reports/<cell>.json`, `reports/converters.md` |
-| `make flops` | clock-to-Q, setup, hold, tau and MTBF of the flops and synchronisers beside dfxtp_1/dfrtp_1: `reports/flops.md` |
-| `make plots` | PNGs under `build/plots/` (delay and static current against swing) |
+| `make flops` | clock-to-Q, setup, hold (tt and ss), tau and MTBF (tt) of the flops and synchronisers beside dfxtp_1/dfrtp_1: `reports/<cell>.json`, `reports/flops.md`; each bench job's result is kept in `build/flops/jobs/`, so an interrupted run resumes |
+| `make plots` | PNGs under `build/plots/`: delay and static current against swing; clock-to-Q against offset with the tau fit (after `make flops`) |
 | `make check` / `make kitcheck` / `make bench` | `avlint check` on our cells / on every kit hd cell (`reports/kit.md`) / its speed |
 
 Every step prints one line per cell and writes `build/<cell>/<N>_<step>.json`.
