@@ -529,6 +529,45 @@ class Bench:
         return meas_names(self.meas)
 
 
+class Replay:
+    """A Session's stand-in that re-reads a finished session's log: each `tran` returns the
+    results that run printed, in order.  The deck must equal the one that run loaded (same
+    benches, same inputs), so the Liberty built from it is the one that run would have
+    written; used to rebuild Liberty files after a fault past the simulations."""
+
+    def __init__(self, deck: str, workdir: Path, name: str):
+        spice, log = Path(workdir) / f"{name}.spice", Path(workdir) / f"{name}.log"
+        for f in (spice, log):
+            if not f.exists():
+                raise CharError(f"--replay: {f} missing (no finished run to replay)")
+        if spice.read_text() != deck:
+            raise CharError(f"--replay: {spice} is not the deck these inputs give")
+        self.runs, cur = [], None
+        for line in log.read_text().splitlines():
+            if line.startswith("> tran "):
+                cur = {}
+                self.runs.append(cur)
+            m = re.match(r"^R (\w+) (\S+)$", line.strip())
+            if m and cur is not None:
+                cur[m.group(1).lower()] = float(m.group(2))
+        self.log = log
+
+    def cmd(self, lines: list[str]) -> list[str]:
+        return []
+
+    def tran(self, step_ps: float, stop_ns: float, names: list[str], meas: list[str]) -> dict:
+        if not self.runs:
+            raise CharError(f"--replay: {self.log} holds fewer transients than the run needs")
+        res = self.runs.pop(0)
+        missing = [n for n in names if n.lower() not in res]
+        if missing:
+            raise CharError(f"--replay: no result for {missing[:5]} in {self.log}")
+        return res
+
+    def close(self):
+        pass
+
+
 def _conn(spec: Spec, i: int) -> str:
     m = {"VGND": "0", "VNB": "0", "VPWR": f"vdd{i}", "VPB": f"vdd{i}"}
     if spec.kind == "converter":
@@ -626,13 +665,19 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
         return b
 
     rb_hi = pwl(vdd, [])
+    # D changes `lead` before its capture edge (half a clock phase unless cell.toml [char]
+    # cq_d_lead_ns says more: D through a level-shifting front end needs more than setup)
+    lead = float(spec.char.get("cq_d_lead_ns", W / 2))
+    if not rmax < lead < 2 * W - rmax:
+        raise BadInput(CELLS / spec.name / "cell.toml",
+                       f"[char] cq_d_lead_ns {lead} outside ({rmax:.3g}, {2 * W - rmax:.3g}) ns")
     # clk->Q tables: edges 0..L-1 capture 0, L captures 1 (Q rises at 2L-1), 2L captures 0
     # (Q falls at 3L-1), 3L is an edge without a Q change (CLK energy and capacitance)
     for si, s in enumerate(cfg["delay"]["slews_ns"]):
         r = ramp_ns(s, th)
         n = 3 * L + 1
         clk = pwl(0.0, _seq_clock([E(k) for k in range(n)], W, r, vdd))
-        tdr, tdf = E(L) - W / 2, E(2 * L) - W / 2
+        tdr, tdf = E(L) - lead, E(2 * L) - lead
         d = pwl(0.0, [(tdr, vd, r), (tdf, 0.0, r)])
         m = lambda k: E(k) - r / 2 - 0.05
         for li, load in enumerate(cfg["delay"]["loads_pf"]):
@@ -810,7 +855,7 @@ def deck_header(corner: str, cn: dict, specs: list[Spec]) -> list[str]:
 
 
 def run_corner(specs: list[Spec], corner: str, cn: dict, cfg: dict, workdir: Path, tag: str,
-               part: str = "tables", threads: int = 1) -> dict:
+               part: str = "tables", threads: int = 1, replay: bool | str = False) -> dict:
     """One ngspice process at one corner: part "tables" runs every table bench of every cell
     (one transient); part "con" runs the constraint trials of the edge-triggered cells, re-run
     for each bisection step.  The two parts are separate processes (they run in parallel):
@@ -830,30 +875,46 @@ def run_corner(specs: list[Spec], corner: str, cn: dict, cfg: dict, workdir: Pat
     sp = cfg["spice"]
     t0 = time.time()
     deck = deck_header(corner, cn, specs) + [b.circuit for b in mine] + [".end"]
-    sess = Session("\n".join(deck) + "\n", workdir, f"{tag}_{corner}_{part.replace('/', 'of')}",
-                   threads=threads)
-    try:
-        sess.cmd([f"option {k}={v}" for k, v in sp["options"].items()])
-        if con:
-            out["con"] = _bisect(sess, mine, cfg)
-            n_runs = out["con"].pop("_runs")
-        else:
+    name = f"{tag}_{corner}_{part.replace('/', 'of')}"
+    text = "\n".join(deck) + "\n"
+
+    def work(sess) -> int:
+        try:
+            sess.cmd([f"option {k}={v}" for k, v in sp["options"].items()])
+            if con:
+                out["con"] = _bisect(sess, mine, cfg)
+                return out["con"].pop("_runs")
             # the leakage states of clocked cells hold for microseconds: their own, coarser run
             fast = [b for b in mine if b.kind != "seqleak"]
             slow = [b for b in mine if b.kind == "seqleak"]
             tend = max(b.meta["tend"] for b in fast) + 0.1
             out["tables"] = sess.tran(sp["step_ps"], tend, [n for b in fast for n in b.names],
                                       [b.meas for b in fast])
-            n_runs = 1
             if slow:
                 tend = max(b.meta["tend"] for b in slow) + 0.1
                 out["tables"].update(sess.tran(cfg["seq"]["leak_step_ps"], tend,
                                                [n for b in slow for n in b.names], [b.meas for b in slow]))
-                n_runs += 1
-    finally:
-        sess.close()
-    print(f"  {tag} {corner} {part}: {len(mine)} benches, {n_runs} transient run(s) in one ngspice "
-          f"process, {time.time() - t0:.1f} s", flush=True)
+            return 2 if slow else 1
+        finally:
+            sess.close()
+
+    how = "in one ngspice process"
+    if replay:
+        # "replay": read the last run's log back (its deck must equal this one);
+        # "reuse": the same where that works, else simulate
+        try:
+            n_runs = work(Replay(text, workdir, name))
+            how = "read back from the last run's log"
+        except CharError as e:
+            if replay != "reuse":
+                raise
+            print(f"  {tag} {corner} {part}: simulated ({e})", flush=True)
+            out["con"], out["tables"] = {}, {}
+            replay = False
+    if not replay:
+        n_runs = work(Session(text, workdir, name, threads=threads))
+    print(f"  {tag} {corner} {part}: {len(mine)} benches, {n_runs} transient run(s) {how}, "
+          f"{time.time() - t0:.1f} s", flush=True)
     return out
 
 
@@ -1026,6 +1087,11 @@ def seq_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
                 raise CharError(f"{spec.name} {corner} {where}: Q did not end low")
             cqr[si][li] = _get(r, f"cqr{i}", where, spec) * 1e9
             cqf[si][li] = _get(r, f"cqf{i}", where, spec) * 1e9
+            W = m["windows"]["tr1"] - m["windows"]["tr0"]
+            if max(cqr[si][li], cqf[si][li]) > W:
+                raise CharError(f"{spec.name} {corner} {where}: clk->Q {max(cqr[si][li], cqf[si][li]):.4g} ns "
+                                f"is over half a clock period ({W:g} ns): Q moved on a later edge (D too "
+                                "late for its edge: cell.toml [char] cq_d_lead_ns)")
             sqr[si][li] = _get(r, f"sqr{i}", where, spec) * 1e9
             sqf[si][li] = _get(r, f"sqf{i}", where, spec) * 1e9
             half_cv2 = 0.5 * m["load"] * 1e-12 * vdd ** 2
@@ -1194,7 +1260,7 @@ def cpus() -> int:
 
 def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jobs: int,
                  workdir: Path, tag: str, threads: int = 0, con_split: int = 1,
-                 done=None) -> dict[tuple[str, str], str]:
+                 done=None, replay: bool | str = False) -> dict[tuple[str, str], str]:
     """Run every corner (in parallel) and return {(cell, corner): Liberty text}.  The
     constraint trials of a deck are split over con_split ngspice sessions (each bisects its
     share; the trials are independent instances).  Nothing is written here: done(texts), if
@@ -1215,24 +1281,40 @@ def characterise(specs: list[Spec], corners: list[str], cfg: dict, cns: dict, jo
 
     def one(task):
         c, g, part = task
-        return task, run_corner(groups[g], c, cns[c], cfg, workdir, f"{tag}{g}", part, threads)
+        return task, run_corner(groups[g], c, cns[c], cfg, workdir, f"{tag}{g}", part, threads, replay)
 
-    res, out = {}, {}
+    res, out, failed = {}, {}, {}
     with ThreadPoolExecutor(max_workers=workers) as ex:
-        for fut in as_completed([ex.submit(one, t) for t in tasks]):
-            (c, g, part), r = fut.result()
+        futs = {ex.submit(one, t): t for t in tasks}
+        for fut in as_completed(futs):
+            c, g, part = futs[fut]
+            left[g] -= 1
+            try:
+                r = fut.result()[1]
+            except CharError as e:
+                # this deck fails; the others still run and are written
+                failed.setdefault(g, f"{c} {part}: {e}")
+                print(f"  {tag}{g} {c} {part}: FAILED: {e}", flush=True)
+                continue
             d = res.setdefault((c, g), {"tables": {}, "con": {}, "benches": r["benches"]})
             d["tables"].update(r["tables"])
             refs = r["con"].pop("_refs", {})
             d["con"].update(r["con"])
             d["con"].setdefault("_refs", {}).update(refs)
-            left[g] -= 1
-            if left[g] == 0:
-                texts = {(s.name, cc): library(s, cc, cns[cc], cfg, res[(cc, g)], digests[(s.name, cc)])
-                         for s in groups[g] for cc in corners}
+            if left[g] == 0 and g not in failed:
+                try:
+                    texts = {(s.name, cc): library(s, cc, cns[cc], cfg, res[(cc, g)], digests[(s.name, cc)])
+                             for s in groups[g] for cc in corners}
+                except (CharError, KeyError, ValueError, TypeError, ZeroDivisionError) as e:
+                    failed[g] = f"Liberty: {type(e).__name__}: {e}"
+                    print(f"  {tag}{g}: FAILED building Liberty: {type(e).__name__}: {e}", flush=True)
+                    continue
                 out.update(texts)
                 if done:
                     done(texts)
+    if failed:
+        raise CharError("; ".join(f"{', '.join(s.name for s in groups[g])}: {why}"
+                                  for g, why in sorted(failed.items())))
     return out
 
 
@@ -1338,6 +1420,15 @@ def main(argv=None) -> int:
                     help="OpenMP threads per ngspice session (default: CPUs / sessions at once)")
     ap.add_argument("--con-split", type=int, default=4,
                     help="ngspice sessions sharing one deck's constraint trials (default %(default)s)")
+    ap.add_argument("--replay", action="store_true",
+                    help="no simulation: rebuild the Liberty files from the session logs of the "
+                         "last run with the same cells and options (build/charlib)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="read back each session whose deck equals the last run's and whose log "
+                         "is complete; simulate the others")
+    ap.add_argument("--tag", default="",
+                    help="session files are <workdir>/<tag><deck>_<corner>_<part>.spice/.log "
+                         "(default lib, kit with --kit)")
     ap.add_argument("--cells-dir", type=Path, default=CELLS)
     ap.add_argument("--build-dir", type=Path, default=BUILD)
     ap.add_argument("--config", type=Path, default=CHAR)
@@ -1372,8 +1463,9 @@ def main(argv=None) -> int:
                 write_atomic(paths[key], text)
                 print(f"  wrote {paths[key]}", flush=True)
 
-        characterise(specs, corners, cfg, cns, a.jobs, workdir, "kit" if a.kit else "lib",
-                     a.threads, a.con_split, write)
+        characterise(specs, corners, cfg, cns, a.jobs, workdir, a.tag or ("kit" if a.kit else "lib"),
+                     a.threads, a.con_split, write,
+                     "replay" if a.replay else "reuse" if a.reuse else False)
         if a.compare:
             for s in specs:
                 if "tt_025C_1v80" in corners:

@@ -365,3 +365,21 @@ def test_datasheet_bound_per_cell_can_fail():
     assert ratio_bound(ds, "avls_conv_1") == 80.0
     assert ratio_bound(ds, "avsync2_1") == 3.0
     assert ratio_bound(ds, "sky130_fd_sc_hd__inv_1") == 3.0
+
+
+def test_replay_reads_a_finished_session_and_refuses_another_deck(tmp_path):
+    """--replay rebuilds Liberty from a run's session logs: each transient returns what that
+    run printed, in order; a deck other than the one the log belongs to is refused."""
+    (tmp_path / "s.spice").write_text("deck A\n")
+    (tmp_path / "s.log").write_text("> tran 200p 10n\n> echo R a $&a\nR a 1.5\nR b 2e-09\n"
+                                    "> tran 200p 10n\nR a 3\nR b 4\n")
+    r = charlib.Replay("deck A\n", tmp_path, "s")
+    assert r.tran(200, 10, ["a", "b"], []) == {"a": 1.5, "b": 2e-9}
+    assert r.tran(200, 10, ["a"], [])["a"] == 3
+    with pytest.raises(charlib.CharError, match="fewer transients"):
+        r.tran(200, 10, ["a"], [])
+    with pytest.raises(charlib.CharError, match="not the deck"):
+        charlib.Replay("deck B\n", tmp_path, "s")
+    r = charlib.Replay("deck A\n", tmp_path, "s")
+    with pytest.raises(charlib.CharError, match="no result"):
+        r.tran(200, 10, ["c"], [])
