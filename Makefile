@@ -71,7 +71,7 @@ sta: ## OpenSTA: each cells/*/*.lib reads without Warning/Error and times betwee
 # tau (the slowest bench) only where the reports need it, to keep `make flops` near an hour
 # on 8 cores; FLOPNOTAU= benches tau for every cell (the level-shifting ones never: see
 # avlint/flopbench.py our_cell)
-FLOPNOTAU ?= avmhdff_2 avsync2_2 avsync3_1 avsync3rn_1
+FLOPNOTAU ?= avmhdff_2 avsync2_2 avsync2rn_1 avsync3_1 avsync3rn_1
 FLOPWORKERS ?= 7
 # tau at tt only (the aims compare tau at tt); FLOPTAUCORNERS= benches it at every corner
 FLOPTAUCORNERS ?= tt_025C_1v80
