@@ -2,7 +2,7 @@
  * avlssync2_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avlssync2_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 281af29d31973023bc4895ea22ef7241b7a7f1d161aa0b3e0aaca49b21bb2bb5
+ * avlint-inputs-sha256: 1b5a78a04491ec0e7012f7277b0a765a13128ee9e9890d69546a531b0f91d1db
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */
@@ -96,19 +96,19 @@ library ("avlssync2_1__ss_100C_1v60") {
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.3439936;
+            value : 0.3440544;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.2797008;
+            value : 0.279704;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 9.923056;
+            value : 9.923024;
             when : "!CLK&D&Q";
         }
         area : 68.816;
-        cell_leakage_power : 5.11392;
+        cell_leakage_power : 5.113924;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "D";
@@ -141,11 +141,11 @@ library ("avlssync2_1__ss_100C_1v60") {
             internal_power () {
                 fall_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0250787, 0.0250371, 0.0249701, 0.0247978, 0.0247453");
+                    values("0.0250677, 0.0250261, 0.024959, 0.0247867, 0.0247342");
                 }
                 rise_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0206147, 0.0206102, 0.0204547, 0.0204322, 0.0204046");
+                    values("0.020599, 0.0205946, 0.020439, 0.0204163, 0.0203886");
                 }
             }
             max_transition : 1.5;
@@ -158,10 +158,10 @@ library ("avlssync2_1__ss_100C_1v60") {
              * setup/hold: pass = Q settles to the captured value with clk->Q at most 110 % of clk->Q with the constraint far from violated (kit violation_delay_degrade_pct 10); bisection to 2 ps; Q load 0.005 pF
              * D swings 0 to 0.4125 V at this corner (cell.toml [swing]), not to VPWR 1.6 V; its thresholds are percentages of 0.4125 V.
              */
-            capacitance : 0.00562169697;
+            capacitance : 0.005621781818;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.005633260606;
+            fall_capacitance : 0.005633430303;
             input_voltage : "avlssync2_1_D";
             max_transition : 1.5;
             related_ground_pin : "VGND";
@@ -214,25 +214,25 @@ library ("avlssync2_1__ss_100C_1v60") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00779792, 0.00592592, -0.00041632, -0.025992, -0.119431", \
-                        "0.00779376, 0.00592224, -0.00041936, -0.0259949, -0.119434", \
-                        "0.00776304, 0.00589168, -0.00044912, -0.0260222, -0.11946", \
-                        "0.00770896, 0.00583632, -0.0005016, -0.0260691, -0.119505", \
-                        "0.00762464, 0.0057504, -0.00058096, -0.0261323, -0.119562");
+                    values("0.0077704, 0.00589856, -0.00044352, -0.026019, -0.119458", \
+                        "0.00776592, 0.00589488, -0.00044688, -0.0260221, -0.119461", \
+                        "0.00773536, 0.00586432, -0.00047632, -0.0260493, -0.119487", \
+                        "0.00768144, 0.0058088, -0.0005288, -0.0260962, -0.119533", \
+                        "0.007596, 0.00572208, -0.0006088, -0.0261597, -0.119589");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0119568, 0.0100366, 0.0036368, -0.021963, -0.115403", \
-                        "0.0119602, 0.01004, 0.00364016, -0.0219598, -0.1154", \
-                        "0.0119752, 0.0100552, 0.0036552, -0.0219448, -0.115385", \
-                        "0.0120082, 0.0100882, 0.00368832, -0.0219117, -0.115352", \
-                        "0.0121565, 0.0102365, 0.00383664, -0.0217634, -0.115203");
+                    values("0.0969338, 0.0988706, 0.105299, 0.1309, 0.224516", \
+                        "0.0969334, 0.0988706, 0.1053, 0.130901, 0.224517", \
+                        "0.0969182, 0.098856, 0.105287, 0.130887, 0.224508", \
+                        "0.0969184, 0.0988563, 0.105287, 0.130881, 0.224505", \
+                        "0.0970062, 0.0989448, 0.105376, 0.130978, 0.224589");
                 }
                 related_pin : "CLK";
             }
             max_capacitance : 0.1;
-            max_transition : 4.30796;
+            max_transition : 4.30797;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -240,38 +240,38 @@ library ("avlssync2_1__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.444774, 0.470069, 0.537434, 0.743685, 1.41158", \
-                        "0.455696, 0.481079, 0.548335, 0.754561, 1.42243", \
-                        "0.502192, 0.52771, 0.595055, 0.801426, 1.46935", \
-                        "0.653903, 0.679357, 0.746942, 0.953656, 1.62166", \
-                        "0.935113, 0.9605, 1.02846, 1.23544, 1.90356");
+                    values("0.444753, 0.470045, 0.5374, 0.743632, 1.41152", \
+                        "0.455674, 0.481056, 0.548303, 0.754512, 1.42237", \
+                        "0.502172, 0.527688, 0.595001, 0.80138, 1.46932", \
+                        "0.653955, 0.679366, 0.746887, 0.953612, 1.62163", \
+                        "0.935151, 0.96048, 1.02843, 1.23539, 1.90353");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("200.71, 200.758, 200.911, 201.514, 203.701", \
-                        "200.724, 200.771, 200.925, 201.527, 203.715", \
-                        "200.772, 200.82, 200.974, 201.576, 203.764", \
-                        "200.922, 200.97, 201.123, 201.726, 203.913", \
-                        "201.211, 201.259, 201.412, 202.015, 204.203");
+                    values("0.720346, 0.767656, 0.920254, 1.52211, 3.70985", \
+                        "0.734209, 0.781141, 0.933967, 1.53584, 3.72348", \
+                        "0.782524, 0.82967, 0.982624, 1.5845, 3.77215", \
+                        "0.931683, 0.979024, 1.13175, 1.73377, 3.92127", \
+                        "1.21803, 1.26501, 1.41799, 2.01994, 4.20737");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0872722, 0.10655, 0.167693, 0.395301, 1.26776", \
-                        "0.0873355, 0.10602, 0.167397, 0.395306, 1.26736", \
-                        "0.0865007, 0.107187, 0.167569, 0.395179, 1.26874", \
-                        "0.08714, 0.107184, 0.168314, 0.395512, 1.26797", \
-                        "0.0890397, 0.108355, 0.168747, 0.396405, 1.26933");
+                    values("0.0872589, 0.106517, 0.167733, 0.395309, 1.26762", \
+                        "0.0873103, 0.106014, 0.167234, 0.395265, 1.26801", \
+                        "0.0864715, 0.107034, 0.167319, 0.395158, 1.26807", \
+                        "0.086831, 0.107291, 0.168377, 0.395276, 1.26793", \
+                        "0.0892446, 0.108295, 0.168552, 0.396477, 1.26912");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.15147, 0.211282, 0.416954, 1.25176, 4.30796", \
-                        "0.151313, 0.210792, 0.417124, 1.25213, 4.30781", \
-                        "0.151307, 0.211079, 0.417164, 1.25157, 4.30673", \
-                        "0.151172, 0.211199, 0.417055, 1.25147, 4.30786", \
-                        "0.151206, 0.211154, 0.417513, 1.25414, 4.30722");
+                    values("0.150978, 0.210239, 0.416286, 1.25159, 4.30797", \
+                        "0.151036, 0.210467, 0.416454, 1.2519, 4.30782", \
+                        "0.151081, 0.210593, 0.416486, 1.25118, 4.3067", \
+                        "0.150969, 0.210667, 0.416424, 1.25176, 4.30787", \
+                        "0.150749, 0.210746, 0.417004, 1.2542, 4.30723");
                 }
                 related_pin : "CLK";
                 timing_sense : "non_unate";

@@ -2,7 +2,7 @@
  * avlssync2_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avlssync2_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 74a106667417b885a3fe3b855d1d188bb7552444feb89ae4580ff8f029f544d8
+ * avlint-inputs-sha256: 3276db0a2fd7d92e1eada241085bf3ca18123c2780d7c01b24bd008287b8c052
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */
@@ -76,7 +76,7 @@ library ("avlssync2_1__tt_025C_1v80") {
     }
     cell ("avlssync2_1") {
         leakage_power () {
-            value : 0.16313094;
+            value : 0.16313022;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
@@ -96,19 +96,19 @@ library ("avlssync2_1__tt_025C_1v80") {
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.2814318;
+            value : 0.2849598;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.2239866;
+            value : 0.2235546;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 28.87002;
+            value : 28.87452;
             when : "!CLK&D&Q";
         }
         area : 68.816;
-        cell_leakage_power : 14.55210839;
+        cell_leakage_power : 14.5530578;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "D";
@@ -134,18 +134,18 @@ library ("avlssync2_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.001837847222;
+            capacitance : 0.001837844444;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.001840822222;
+            fall_capacitance : 0.001840816667;
             internal_power () {
                 fall_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0318733, 0.0317597, 0.0316352, 0.0315205, 0.031955");
+                    values("0.0318638, 0.0317502, 0.0316256, 0.031511, 0.0319455");
                 }
                 rise_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0259267, 0.0259015, 0.0257549, 0.0258151, 0.026246");
+                    values("0.0259132, 0.025888, 0.0257414, 0.0258016, 0.0262323");
                 }
             }
             max_transition : 1.5;
@@ -158,15 +158,15 @@ library ("avlssync2_1__tt_025C_1v80") {
              * setup/hold: pass = Q settles to the captured value with clk->Q at most 110 % of clk->Q with the constraint far from violated (kit violation_delay_degrade_pct 10); bisection to 2 ps; Q load 0.005 pF
              * D swings 0 to 0.4375 V at this corner (cell.toml [swing]), not to VPWR 1.8 V; its thresholds are percentages of 0.4375 V.
              */
-            capacitance : 0.00573752;
+            capacitance : 0.0057376;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.005774765714;
+            fall_capacitance : 0.005774948571;
             input_voltage : "avlssync2_1_D";
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.005700274286;
+            rise_capacitance : 0.005700251429;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
@@ -214,25 +214,25 @@ library ("avlssync2_1__tt_025C_1v80") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0097281, 0.00735372, -0.00067932, -0.0330487, -0.151305", \
-                        "0.00973746, 0.00736344, -0.00066888, -0.0330377, -0.151294", \
-                        "0.00972396, 0.00734976, -0.00068166, -0.0330496, -0.151306", \
-                        "0.00961488, 0.0072414, -0.00077994, -0.0331328, -0.151385", \
-                        "0.0095499, 0.00717336, -0.00083718, -0.033163, -0.151403");
+                    values("0.00970308, 0.00732888, -0.00070344, -0.0330725, -0.151329", \
+                        "0.00971244, 0.0073386, -0.00069282, -0.0330617, -0.151317", \
+                        "0.00969876, 0.00732492, -0.00070614, -0.0330737, -0.15133", \
+                        "0.0095895, 0.00721638, -0.00080442, -0.0331569, -0.151409", \
+                        "0.0095265, 0.00715032, -0.00085968, -0.0331855, -0.151425");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0168075, 0.0143775, 0.0062775, -0.0261223, -0.144382", \
-                        "0.0168181, 0.0143881, 0.00628812, -0.0261117, -0.144372", \
-                        "0.0168136, 0.0143836, 0.00628362, -0.0261162, -0.144376", \
-                        "0.0169378, 0.0145078, 0.00640782, -0.025992, -0.144252", \
-                        "0.0172235, 0.0147937, 0.00669366, -0.0257063, -0.143966");
+                    values("0.0886183, 0.091067, 0.0992045, 0.131702, 0.250089", \
+                        "0.0886288, 0.0910784, 0.0992169, 0.131714, 0.250104", \
+                        "0.088569, 0.0910211, 0.0991643, 0.131665, 0.250058", \
+                        "0.0888277, 0.0912818, 0.0994293, 0.131929, 0.250318", \
+                        "0.0890861, 0.0915419, 0.0996944, 0.132189, 0.250572");
                 }
                 related_pin : "CLK";
             }
             max_capacitance : 0.1;
-            max_transition : 2.80653;
+            max_transition : 2.80658;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -240,38 +240,38 @@ library ("avlssync2_1__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.257592, 0.273169, 0.314784, 0.442527, 0.853975", \
-                        "0.266612, 0.282259, 0.323907, 0.451649, 0.863114", \
-                        "0.307666, 0.323268, 0.364883, 0.492705, 0.904173", \
-                        "0.408493, 0.424178, 0.465903, 0.593949, 1.00549", \
-                        "0.53298, 0.548707, 0.590662, 0.718827, 1.13034");
+                    values("0.25758, 0.273155, 0.314765, 0.442498, 0.853944", \
+                        "0.266599, 0.282244, 0.323886, 0.451618, 0.863082", \
+                        "0.307654, 0.323253, 0.364861, 0.492675, 0.904144", \
+                        "0.408493, 0.424176, 0.465898, 0.593936, 1.00547", \
+                        "0.532994, 0.548695, 0.590675, 0.718839, 1.13035");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("200.416, 200.446, 200.544, 200.928, 202.32", \
-                        "200.427, 200.457, 200.555, 200.94, 202.331", \
-                        "200.47, 200.5, 200.598, 200.982, 202.374", \
-                        "200.571, 200.601, 200.699, 201.084, 202.475", \
-                        "200.702, 200.732, 200.83, 201.214, 202.606");
+                    values("0.422346, 0.452346, 0.549758, 0.933501, 2.32492", \
+                        "0.434018, 0.463955, 0.561387, 0.945173, 2.33659", \
+                        "0.476137, 0.506224, 0.603705, 0.987539, 2.37906", \
+                        "0.576989, 0.606911, 0.704407, 1.08826, 2.47967", \
+                        "0.704445, 0.734371, 0.832086, 1.21597, 2.60703");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0529849, 0.064818, 0.102683, 0.242479, 0.775216", \
-                        "0.0525174, 0.0647711, 0.102411, 0.242542, 0.775173", \
-                        "0.0527345, 0.0648904, 0.102514, 0.242559, 0.775216", \
-                        "0.0526581, 0.0652317, 0.102826, 0.242774, 0.775447", \
-                        "0.0541866, 0.0654974, 0.103014, 0.243224, 0.776528");
+                    values("0.0529685, 0.0648041, 0.102671, 0.242495, 0.775212", \
+                        "0.05251, 0.0647574, 0.102378, 0.24253, 0.775172", \
+                        "0.0527245, 0.0648682, 0.102499, 0.242538, 0.775228", \
+                        "0.0526504, 0.0652389, 0.10281, 0.24277, 0.77561", \
+                        "0.0539576, 0.0655049, 0.103015, 0.243237, 0.77656");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.096856, 0.136111, 0.27114, 0.815668, 2.80653", \
-                        "0.0967746, 0.136155, 0.271083, 0.815289, 2.80653", \
-                        "0.0967145, 0.136147, 0.271098, 0.817743, 2.80595", \
-                        "0.096965, 0.136238, 0.271978, 0.816132, 2.80591", \
-                        "0.0968218, 0.136119, 0.271332, 0.818671, 2.80498");
+                    values("0.0966223, 0.13584, 0.270557, 0.815667, 2.80647", \
+                        "0.0965171, 0.13578, 0.270575, 0.815382, 2.80658", \
+                        "0.0966837, 0.135743, 0.270524, 0.816977, 2.80631", \
+                        "0.0968403, 0.135753, 0.270556, 0.815348, 2.80547", \
+                        "0.0969129, 0.135875, 0.270625, 0.816302, 2.80568");
                 }
                 related_pin : "CLK";
                 timing_sense : "non_unate";
