@@ -35,15 +35,12 @@ space or notch error, and Liberty agrees with the Verilog specify paths everywhe
 - pins.1 no on-grid access point, 173 pins in 105 cells (inv_1 A and Y, a221o_1 A2/B2, dfxtp_1 D, dfrtp_1 RESET_B, sdfxtp_1 D/SCD/SCE ...): the pin's li1 holds no 0.17 mcon at an li1 track crossing (x = 0.23 + 0.46i, y = 0.17 + 0.34j). Many kit pins sit between li1 x tracks; OpenROAD reaches them off the li1 grid (on met1's 0.34 grid). Our library holds its own cells to the li1 grid, as the issue states the rule; judged: a real difference of the kit from our rule, not a false positive. (Allowing met1's x grid as well would leave 83 pins in 58 cells.)
 - pins.3 signal pin not on li1, 6 pins: a211oi_4 B1, mux2_8 A1/S, macro_sparecell (met1), probe_p_8 X (met5), probec_p_8 X (met3).
 - lef.5 probe_p_8 / probec_p_8: met5 LEF pins miss 5 nm to 0.3 um slivers of the layout net.
-- input.1 lpflow_bleeder_1: its Verilog uses `pulldown(gnd);`, which Yosys cannot read; the rest of the kit Verilog reads.
+- input.1 lpflow_bleeder_1: its Verilog has an unnamed `pulldown(gnd);`, legal Verilog (a gate primitive's
+  instance name is optional) that Yosys 0.69's parser rejects; a limit of our parser, not a kit defect.  It stays
+  a bad-input finding (exit 2) rather than a guess: the rest of the kit Verilog reads.
 
 ## Findings examined and fixed in the checks (false positives, now gone)
 
-- pins: the issue's grid (x = 0.23 + 0.46i only) flagged 173 pins, among them inv_1 A and Y,
-  which do not even contain such a crossing (A spans x 0.32..0.65). An mcon connects li1 to
-  met1, whose tracks (techlef PITCH 0.34 OFFSET 0.17, kit tracks.info `met1 X 0.17 0.34`) run
-  both ways, so x may also be on 0.17 + 0.34i: 83 pins remain.  **Lead: this widens the
-  spec's definition; revert in checks/pins.py `access_points` if the li1 grid alone is meant.**
 - grid.1: off-grid vertices were reported on pin marker and label layers (a2111oi_1, 122/16
   at y -0.067); only mask layers are judged now (x/5, x/16, 64/59, 122/16, 83/44 excluded).
 - cell size: the kit's GDS has no prBoundary in fill/tap cells and a one-row prBoundary in
