@@ -42,14 +42,13 @@ import subprocess
 import sys
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, CELLS, ROOT
 from .liberty_writer import Table, library_text
-from .model import BadInput, pdk_root
+from .model import BadInput, pdk_root, read_toml
 
 BENCHES = ROOT / "benches"
 CHAR = BENCHES / "char.toml"
@@ -143,14 +142,6 @@ def pwl_vector(pts) -> str:
 
 # ---------------------------------------------------------------------------- inputs
 
-def _toml(path: Path) -> dict:
-    try:
-        with open(path, "rb") as f:
-            return tomllib.load(f)
-    except FileNotFoundError:
-        raise BadInput(path, "file not found")
-    except tomllib.TOMLDecodeError as e:
-        raise BadInput(path, f"malformed TOML: {e}")
 
 
 def _need(d: dict, keys, path, where):
@@ -160,7 +151,7 @@ def _need(d: dict, keys, path, where):
 
 
 def load_config(path: Path = CHAR) -> dict:
-    cfg = _toml(path)
+    cfg = read_toml(path)
     _need(cfg, ("thresholds", "delay", "convert", "seq", "spice"), path, "the file")
     _need(cfg["spice"], ("step_ps", "options", "max_instances"), path, "[spice]")
     _need(cfg["thresholds"], ("input_threshold_pct", "output_threshold_pct", "slew_lower_pct",
@@ -179,7 +170,7 @@ def load_config(path: Path = CHAR) -> dict:
 
 
 def load_corners(names, path: Path = CORNERS) -> dict:
-    allc = _toml(path)
+    allc = read_toml(path)
     out = {}
     for n in names:
         if n not in allc:
@@ -228,7 +219,7 @@ def our_cell(name: str, corners: list[str], cells_dir: Path = CELLS, build_dir: 
     """A cell of cells/<name>/ with its cell.toml, build/<name>/1_build.json and pex netlist."""
     from . import sim
     tpath = Path(cells_dir) / name / "cell.toml"
-    info = _toml(tpath)
+    info = read_toml(tpath)
     c = info.get("cell")
     if not isinstance(c, dict):
         raise BadInput(tpath, "no [cell] table")
@@ -364,7 +355,7 @@ def inputs_hash(spec: Spec, corner: str, cfg_path: Path = CHAR, corners_path: Pa
     template, the characterisation settings, the corner and cell.toml."""
     h = hashlib.sha256()
     tpl = TEMPLATES["seq" if spec.seq else "converter"]
-    corner_data = _toml(corners_path).get(corner, {})
+    corner_data = read_toml(corners_path).get(corner, {})
     for part in (canonical_netlist(spec.netlist.read_text()).encode(), tpl.read_bytes(), Path(cfg_path).read_bytes(),
                  json.dumps(corner_data, sort_keys=True).encode(), spec.toml_text.encode()):
         h.update(hashlib.sha256(part).digest())
@@ -642,7 +633,6 @@ def seq_benches(spec: Spec, corner: str, cn: dict, cfg: dict, i0: int) -> list[B
     L = spec.stages
     has_rb = "RESET_B" in spec.ports
     vmid = vdd * th["input_threshold_pct"] / 100
-    vq = vdd * th["output_threshold_pct"] / 100
     vlo, vhi = vdd * th["slew_lower_pct"] / 100, vdd * th["slew_upper_pct"] / 100
     rmax = ramp_ns(max(cfg["delay"]["slews_ns"] + sq["con_clk_slews_ns"] + sq["con_pin_slews_ns"]), th)
     if W < rmax + 1.0:
@@ -772,7 +762,6 @@ def leak_states(spec: Spec, vdd: float, r: float, W: float, vd: float | None = N
         t[0] += W
 
     def hold(q):
-        a = t[0]
         t[0] += LW
         parts = ([("RESET_B" if state["RESET_B"] else "!RESET_B")] if has_rb else [])
         parts += [("" if state[p] else "!") + p for p in ("CLK", "D")] + [("Q" if q else "!Q")]
@@ -987,7 +976,7 @@ def comb_cell(spec: Spec, corner: str, cn: dict, cfg: dict, res: dict) -> dict:
     leak = {}
     cap = {}
     buf = spec.info["polarity"] == "buffer"
-    conv = _toml(BENCHES / "convert.toml")      # the project's pass mark of a converted level
+    conv = read_toml(BENCHES / "convert.toml")      # the project's pass mark of a converted level
     xdc = {}
     for b in bs:
         if b.kind == "leak":         # supplied current at the DC operating point, state checked
@@ -1447,7 +1436,7 @@ def main(argv=None) -> int:
                 names = all_cells(a.cells_dir)
                 if a.kind:
                     names = [n for n in names
-                             if _toml(a.cells_dir / n / "cell.toml").get("cell", {}).get("kind") in a.kind]
+                             if read_toml(a.cells_dir / n / "cell.toml").get("cell", {}).get("kind") in a.kind]
             if not names:
                 raise BadInput(a.cells_dir, "no cells/*/cell.toml")
             specs = [our_cell(n, corners, a.cells_dir, a.build_dir) for n in names]

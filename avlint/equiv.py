@@ -23,7 +23,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import CELLS, BUILD
-from .model import BadInput
+from .model import BadInput, read_toml
 from . import sim, flow
 from .tools import ngspice
 from .tools.magic import ToolError
@@ -142,7 +142,7 @@ def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]],
     instance i (default: the cell's stated swing, or VPWR)."""
     cn = sim.corners()[corner]
     vdd = cn["vdd"]
-    cfg = sim._toml(sim.BENCHES / "convert.toml")
+    cfg = read_toml(sim.BENCHES / "convert.toml")
     e = cfg["input_edge_ps"] / 1000
     periods = {clock_ns(c) for c in cells}
     if len(periods) != 1:
@@ -187,7 +187,7 @@ def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]],
 def spice_deck(corner: str, cells: list[str], bits: list[int]) -> tuple[str, list[str]]:
     cn = sim.corners()[corner]
     vdd = cn["vdd"]
-    cfg = sim._toml(sim.BENCHES / "convert.toml")
+    cfg = read_toml(sim.BENCHES / "convert.toml")
     e = cfg["input_edge_ps"] / 1000
     pts = ["0 0"]
     t = 0.0

@@ -85,13 +85,13 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass, field, asdict
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import BUILD, ROOT
-from .model import BadInput
+from .model import BadInput, read_toml
 from .tools import ngspice
 
 BENCHES = ROOT / "benches"
@@ -106,23 +106,14 @@ KIT_PROBES = {"sky130_fd_sc_hd__dfxtp_1": "a_634_159#",
               "sky130_fd_sc_hd__dfrtp_1": "a_761_289#"}
 
 
-def _toml(path: Path) -> dict:
-    import tomllib
-    try:
-        with open(path, "rb") as f:
-            return tomllib.load(f)
-    except FileNotFoundError:
-        raise BadInput(path, "file not found")
-    except tomllib.TOMLDecodeError as e:
-        raise BadInput(path, f"malformed TOML: {e}")
 
 
 def config() -> dict:
-    return _toml(BENCHES / "flop.toml")
+    return read_toml(BENCHES / "flop.toml")
 
 
 def corners() -> dict:
-    return _toml(BENCHES / "corners.toml")
+    return read_toml(BENCHES / "corners.toml")
 
 
 
@@ -244,7 +235,7 @@ def our_cell(name: str) -> FlopCell:
     (level-shifting synchroniser) gets that D high level per corner, the flush clock of
     its bench_clock_ns, and no MTBF (its setup holds the converter delay, which is no part
     of the first flop's resolution budget)."""
-    from . import sim, CELLS
+    from . import sim
     info = sim.cell_info(name)
     cell = info["cell"]
     text = sim.pex(name).read_text()

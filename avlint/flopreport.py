@@ -12,7 +12,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import sys
 import time
 from pathlib import Path
@@ -340,7 +339,7 @@ def main(argv=None) -> int:
         print(f"wrote {p.relative_to(ROOT)}")
     md = markdown(raw)
     (REPORTS / "flops.md").write_text(md)
-    print(f"wrote reports/flops.md")
+    print("wrote reports/flops.md")
     for p in fb.plots(raw["results"]):
         print(f"plot: {p.relative_to(ROOT)}")
     print(fb.table(raw["results"]))

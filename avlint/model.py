@@ -65,16 +65,21 @@ class Report:
         }
 
 
-def load_template(path: Path | None = None) -> dict:
-    from . import TEMPLATE
-    path = Path(path or TEMPLATE)
+def read_toml(path: Path, what: str = "file") -> dict:
+    """A TOML file of the project (template, benches, cell.toml); BadInput naming the file
+    when it is missing or malformed."""
     try:
         with open(path, "rb") as f:
             return tomllib.load(f)
     except FileNotFoundError:
-        raise BadInput(path, "template file not found")
+        raise BadInput(path, f"{what} not found")
     except tomllib.TOMLDecodeError as e:
         raise BadInput(path, f"malformed TOML: {e}")
+
+
+def load_template(path: Path | None = None) -> dict:
+    from . import TEMPLATE
+    return read_toml(Path(path or TEMPLATE), "template file")
 
 
 def pdk_root() -> Path:

@@ -12,35 +12,25 @@ from __future__ import annotations
 
 import json
 import re
-import sys
 import time
-import tomllib
 from pathlib import Path
 
 from . import CELLS, BUILD, ROOT
-from .model import BadInput
+from .model import BadInput, read_toml
 from .tools import magic, ngspice
 
 BENCHES = ROOT / "benches"
 CORNERS_SIM = ("tt_025C_1v80", "ss_100C_1v60")
 
 
-def _toml(path: Path) -> dict:
-    try:
-        with open(path, "rb") as f:
-            return tomllib.load(f)
-    except FileNotFoundError:
-        raise BadInput(path, "file not found")
-    except tomllib.TOMLDecodeError as e:
-        raise BadInput(path, f"malformed TOML: {e}")
 
 
 def corners() -> dict:
-    return _toml(BENCHES / "corners.toml")
+    return read_toml(BENCHES / "corners.toml")
 
 
 def cell_info(cell: str) -> dict:
-    info = _toml(CELLS / cell / "cell.toml")
+    info = read_toml(CELLS / cell / "cell.toml")
     for key in ("kind", "input", "output", "polarity"):
         if key not in info.get("cell", {}):
             raise BadInput(CELLS / cell / "cell.toml", f"[cell] has no {key!r}")
@@ -146,7 +136,7 @@ class ConvertSession:
 
 def _corner_job(corner, cells, dirs, tag, plan, args):
     """Worker process: one libngspice session for one corner, running a plan."""
-    cfg = _toml(BENCHES / "convert.toml")
+    cfg = read_toml(BENCHES / "convert.toml")
     t0 = time.time()
     sess = ConvertSession(corner, cells, cfg, dirs, tag)
     out = PLANS[plan](sess, cells, *args)

@@ -17,10 +17,9 @@ import argparse
 import json
 import sys
 import time
-from pathlib import Path
 
 from . import BUILD, ROOT
-from .model import BadInput
+from .model import BadInput, read_toml
 from . import sim, flow
 from layout.geom import atomic_write
 
@@ -84,7 +83,7 @@ PAPER = ("Moghaddam et al., 180 nm CMOS, VDDH 1.2 V, another process (context on
 
 
 def table() -> str:
-    cfg = sim._toml(sim.BENCHES / "convert.toml")
+    cfg = read_toml(sim.BENCHES / "convert.toml")
     rows = ["# Converters: measured figures",
             "",
             "RC-extracted netlists, ngspice 45 with the sky130A models; bench benches/convert.toml "

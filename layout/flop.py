@@ -25,8 +25,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from layout.geom import Cell, du
-from layout.draw import (chain, Gate, pcon, vstrip, hstrip, mcon, m1, row_y, aligned_chain,
-                         dry_chain)
+from layout.draw import chain, Gate, pcon, vstrip, hstrip, mcon, aligned_chain, dry_chain
 from layout import rules as R
 
 T1, T2, T3 = du(0.93), du(1.27), du(1.61)

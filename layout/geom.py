@@ -151,14 +151,12 @@ def mag_text(cell: Cell) -> str:
             out.append(f"rlabel {layer} s {x1} {y1} {x2} {y2} 1 {name}")
         for i, p in enumerate(cell.ports, start=1):
             x1, y1, x2, y2 = p.rect
-            kind = "rlabel" if p.sticky else "flabel"
             if p.sticky:
                 out.append(f"rlabel {p.layer} s {x1} {y1} {x2} {y2} 1 {p.name}")
             else:
                 out.append(f"flabel {p.layer} s {x1} {y1} {x2} {y2} 0 FreeSans 200 0 0 0 {p.name}")
             idx = _port_index(cell, p.name)
             out.append(f"port {idx} nsew {p.use} {p.cls}" + (" abutment" if p.abutment else ""))
-            del kind
     if cell.props:
         out.append("<< properties >>")
         for k in sorted(cell.props):

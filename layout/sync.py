@@ -7,9 +7,9 @@
 from __future__ import annotations
 
 from layout.geom import Cell, du
-from layout.draw import frame, pin, SITE, track_x, x0_on_track, mcon
+from layout.draw import frame, pin, SITE, x0_on_track, mcon
 from layout import rules as R
-from layout.flop import clock_buffer, flop, clock_lines, clock_mcon, FlopSizes, T1, T2, T3, CLK_W
+from layout.flop import clock_buffer, flop, clock_lines, clock_mcon, FlopSizes, T2, CLK_W
 
 H = R.LI_W // 2
 

@@ -6,9 +6,6 @@ and the comparison behind that claim can fail.
 from __future__ import annotations
 
 import re
-import shutil
-
-import pytest
 
 from avlint import TEMPLATE, template
 from avlint.model import load_template

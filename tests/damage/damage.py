@@ -235,7 +235,7 @@ def pin_offtrack(cell, t, ly, top):
     size = nm(r["mcon_size"]) + 2 * nm(r["li1_enc_mcon"])
     lab = next(p for txt, p in g.labels()["li1"] if txt == pin)
     x, y = lab.x, lab.y
-    x0, y0 = g.bbox.left, g.bbox.bottom
+    x0 = g.bbox.left
     grids = [(nm(m["track_offset"][0]), nm(m["track_pitch"][0])), (nm(m["track_offset"][1]), nm(m["track_pitch"][1]))]
     step = nm(t["policy"]["grid"])
     x = (x - x0) // step * step + x0
