@@ -43,6 +43,26 @@ class FlopSizes:
     out_fingers: int = 1    # fingers of the output inverter I3
 
 
+@dataclass
+class ClockSizes:
+    """Widths (um) of the clock buffer CLK -> CKB -> CK.  The minimum buffer drives the CK
+    and CKB lines of two flops; three flops on it were too slow at ss (100 C, 1.60 V): CK
+    took about 1.3 ns to rise, so a 0.67 ns CLK pulse (a 1.5 ns clock, which the kit's
+    dfxtp_1 takes: its ss min_pulse_width is 0.38-0.45 ns) left the chain holding the
+    wrong value.  The 3-stage cells take `strong`: a wider CLK inverter, measured in the
+    extracted netlist to pass that pulse.  The CKB inverter stays 0.42 / 0.42: its
+    diffusion ends beside the first flop's TG1 poly (pad at T1, column up to T3 + 0.30),
+    and the pfet's poly contact on T3 keeps 0.235 (licon.9) from the wider pfet."""
+    wn_clk: float = 0.42    # nfet of the CLK inverter (pulls CKB down: CK rises)
+    wp_clk: float = 0.42    # pfet of the CLK inverter (pulls CKB up: CK falls)
+    wn_ckb: float = 0.42    # the CKB inverter (drives CK)
+    wp_ckb: float = 0.42
+
+    @classmethod
+    def strong(cls) -> "ClockSizes":
+        return cls(wn_clk=0.65, wp_clk=0.55)
+
+
 def poly_bar(c: Cell, x1: int, x2: int, y: int) -> None:
     """Horizontal poly (0.15) along y from x1 to x2 (ends covered by half a width)."""
     c.add("poly", min(x1, x2) - PW, y - PW, max(x1, x2) + PW, y + PW)
@@ -72,7 +92,7 @@ def clock_lines(c: Cell, x1: int, x2: int, w: int = CLK_W) -> None:
         c.add("metal1", x1, y - w // 2, x2, y + w // 2)
 
 
-def clock_buffer(c: Cell, x0: int) -> dict:
+def clock_buffer(c: Cell, x0: int, sz: ClockSizes = ClockSizes()) -> dict:
     """CLK -> CKB -> CK, two inverters sharing their VGND/VPWR contact.
 
         CKB | CLK | VGND/VPWR (wide) | CKB | CK
@@ -80,8 +100,8 @@ def clock_buffer(c: Cell, x0: int) -> dict:
     0.17 + 0.34 j grid row at 1.19); CKB runs on li1 along T3 from its strip to gate 1's
     contact, left of that gate; the strips meet the clock lines with an mcon."""
     wide = ("c", du(0.56))
-    n = chain(c, "n", x0, ["c", Gate(0.42, net="CLK"), wide, Gate(0.42, net="CKB"), "c"])
-    p = chain(c, "p", x0, ["c", Gate(0.42, net="CLK"), wide, Gate(0.42, net="CKB"), "c"])
+    n = chain(c, "n", x0, ["c", Gate(sz.wn_clk, net="CLK"), wide, Gate(sz.wn_ckb, net="CKB"), "c"])
+    p = chain(c, "p", x0, ["c", Gate(sz.wp_clk, net="CLK"), wide, Gate(sz.wp_ckb, net="CKB"), "c"])
     for i in range(2):
         poly_col(c, n.g(i), n.edge(i), p.edge(i))
     vstrip(c, n.c(0), n.contacts[0][1], p.contacts[0][2])        # CKB

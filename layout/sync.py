@@ -9,13 +9,14 @@ from __future__ import annotations
 from layout.geom import Cell, du
 from layout.draw import frame, pin, SITE, x0_on_track, mcon
 from layout import rules as R
-from layout.flop import clock_buffer, flop, clock_lines, clock_mcon, FlopSizes, T2, CLK_W
+from layout.flop import clock_buffer, flop, clock_lines, clock_mcon, ClockSizes, FlopSizes, T2, CLK_W
 
 H = R.LI_W // 2
 
 
 def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False,
-          front_end: dict | None = None, harden: bool = False) -> Cell:
+          front_end: dict | None = None, harden: bool = False,
+          clock: ClockSizes = ClockSizes()) -> Cell:
     """front_end: a level-shifting synchroniser: the converter block (layout/ss.py, with
     these arguments) takes the reduced-swing D, and its X feeds the first flop along met1
     at y = 2.21 over the clock buffer."""
@@ -28,11 +29,11 @@ def build(name: str, stages: int = 2, out_fingers: int = 1, reset: bool = False,
         x_start = conv["x1"] + R.DIFF_SP
     # the CLK pin's contact on an li1 track
     # (the contact's li1 is 0.33 wide: an mcon on a track fits within 0.08 of its centre)
-    probe = clock_buffer(Cell("probe"), 0)
+    probe = clock_buffer(Cell("probe"), 0, clock)
     tol = du(0.08)
     c0 = x_start + probe["clk_x"]
     t = x0_on_track(0, c0 - tol)              # the first track the contact can reach
-    cb = clock_buffer(c, max(x_start, t - tol - probe["clk_x"]))
+    cb = clock_buffer(c, max(x_start, t - tol - probe["clk_x"]), clock)
     flops = []
     for k in range(stages):
         sz = FlopSizes(out_fingers=out_fingers if k == stages - 1 else 1)

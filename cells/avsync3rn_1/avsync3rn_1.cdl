@@ -1,14 +1,14 @@
 * avsync3rn_1: three-flop synchroniser with active-low asynchronous reset
 * Q = D delayed by three rising CLK edges; RESET_B low forces Q = 0 at once
-* clock buffer CLK -> CKB -> CK shared by the three flops
+* clock buffer CLK -> CKB -> CK shared by the three flops (CLK inverter widened: layout/flop.py ClockSizes.strong)
 * each flop: TG1 (D -> m, CLK low), F1 clocked inverter (mb -> m, CLK high),
 * I1r = NAND(m, RESET_B) -> mb, TG2 (mb -> s, CLK high),
 * F2r clocked inverter (Q -> s, CLK low) with RESET_B in series, RB pfet pulling s up,
 * I3 (s -> Q)
 .SUBCKT avsync3rn_1 CLK D RESET_B VGND VNB VPB VPWR Q
 *.PININFO CLK:I D:I RESET_B:I VGND:I VNB:I VPB:I VPWR:I Q:O
-XBN1 CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XBP1 CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XBN1 CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XBP1 CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15
 XBN2 CK CKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XBP2 CK CKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XF1 D Q1 CK CKB RESET_B VGND VNB VPB VPWR avsync_flop_rn
