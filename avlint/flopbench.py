@@ -890,7 +890,8 @@ def table(res: dict) -> str:
 
 def plots(res: dict, out: Path | None = None) -> list[Path]:
     """build/plots/<cell>_tau.png: resolution time against |d| (log) with the fit, per
-    corner; Q (new side) and the probe (both sides) when measured."""
+    corner where tau was benched; Q (new side) and the probe (both sides) when measured.
+    A cell benched without tau gets no plot."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -899,7 +900,9 @@ def plots(res: dict, out: Path | None = None) -> list[Path]:
     cells = sorted({n for by in res.values() for n in by})
     paths = []
     for n in cells:
-        crs = [c for c in res if n in res[c]]
+        crs = [c for c in res if n in res[c] and any(res[c][n].get("meta", {}).values())]
+        if not crs:
+            continue
         fig, axs = plt.subplots(1, len(crs), figsize=(6 * len(crs), 4.5), squeeze=False)
         for ax, corner in zip(axs[0], crs):
             r = res[corner][n]

@@ -178,3 +178,20 @@ def test_kit_dfxtp_tt_clk_q_against_liberty():
         assert sim_ns is not None
         assert lib_ns / 2 <= sim_ns <= 2 * lib_ns, (edge, sim_ns, lib_ns)
     assert r["setup_rise_ns"] is None and r["tau"] is None     # not benched here
+
+
+def test_tau_plot_per_benched_corner_only(tmp_path):
+    """The tau plot has a panel per corner where tau was benched; a cell benched without
+    tau anywhere gets no picture (an empty panel tells a reader nothing)."""
+    d, t = _synthetic()
+    f = fb.fit_tau(d, t, 5, 1e-12, 0.01)
+    samples = [{"d_s": float(a), "tcq_s": float(b), "tprobe_s": None} for a, b in zip(d, t)]
+    benched = {"meta": {"rise": {"samples": samples, "fit_q": f, "fit_probe": None}}, "probe": None}
+    plain = {"meta": {}, "probe": None}
+    res = {"tt_025C_1v80": {"flopA": benched, "flopB": plain},
+           "ss_100C_1v60": {"flopA": plain, "flopB": plain}}
+    paths = fb.plots(res, tmp_path)
+    assert [p.name for p in paths] == ["flopA_tau.png"]
+    import matplotlib.image as mpimg
+    h, w = mpimg.imread(paths[0]).shape[:2]
+    assert w < 1.5 * h, f"one panel expected, picture {w} x {h}"
