@@ -767,6 +767,8 @@ def _job(corner: str, cells: list[FlopCell], tag: str, benches=BENCH_ALL):
     cache = JOBS / f"{tag}_{corner}_{key}.json"
     if cache.exists():
         out = json.loads(cache.read_text())
+        for r in out.values():
+            r["kept"] = True       # not simulated in this run (the report says so)
         print(f"  flopbench {corner} {' '.join(c.name for c in cells)}: kept from {cache.name}",
               flush=True)
         return corner, out

@@ -168,6 +168,18 @@ def ratios(res: dict) -> list[str]:
     return rows
 
 
+def kept_note(res: dict) -> str:
+    """How many cell/corner results came from build/flops/jobs (inputs unchanged) rather
+    than from this run, and their own bench time: the wall time covers only the rest."""
+    kept = [r for by in res.values() for r in by.values() if r.get("kept")]
+    if not kept:
+        return ""
+    n = sum(len(by) for by in res.values())
+    return (f"; {len(kept)} of {n} cell/corner results were kept from earlier runs with the "
+            f"same inputs (build/flops/jobs), {sum(r.get('seconds') or 0 for r in kept) / 60:.0f} "
+            "min of bench time of their own")
+
+
 def markdown(raw: dict) -> str:
     res, cfg = raw["results"], raw["config"]
     corners = list(res)
@@ -179,7 +191,7 @@ def markdown(raw: dict) -> str:
          "(build/<cell>/<cell>.pex.spice) and the kit's sky130_fd_sc_hd__dfxtp_1 and "
          "sky130_fd_sc_hd__dfrtp_1 (netlists read from $PDK_ROOT) in the same run, with the "
          f"same benches.  Wall time of the run: {raw['wall_s'] / 60:.1f} min "
-         f"({raw['workers']} parallel ngspice processes, one per cell and corner).  Nothing is "
+         f"({raw['workers']} parallel ngspice processes, one per cell and corner){kept_note(res)}.  Nothing is "
          "tuned: the figures are what the models give with these stimuli.",
          "",
          "## Bench",
