@@ -2,7 +2,7 @@
  * avsync3_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync3_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 020d68791d9905e604b57655a6bf779f4862138f06936d5d89fdfd5bc671dc34
+ * avlint-inputs-sha256: c16207c4a632a8348b7d2394a648f66f02b0b0b12a9f7f5f74ecf2d35f874534
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */
@@ -70,39 +70,39 @@ library ("avsync3_1__ss_100C_1v60") {
     }
     cell ("avsync3_1") {
         leakage_power () {
-            value : 0.14044208;
+            value : 0.14067744;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.12570912;
+            value : 0.1259928;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.1497808;
+            value : 0.1553344;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.1618128;
+            value : 0.1666192;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.13825088;
+            value : 0.13755056;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.12908448;
+            value : 0.12866128;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.15253808;
+            value : 0.1858448;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : -0.2369792;
+            value : 0.11660672;
             when : "!CLK&D&Q";
         }
         area : 57.5552;
-        cell_leakage_power : 0.09507988;
+        cell_leakage_power : 0.1446609;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "D";
@@ -128,51 +128,51 @@ library ("avsync3_1__ss_100C_1v60") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.001762959375;
+            capacitance : 0.002215725;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.0017630875;
+            fall_capacitance : 0.0022217125;
             internal_power () {
                 fall_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0330906, 0.0330456, 0.033019, 0.0328251, 0.0327418");
+                    values("0.0342168, 0.0341032, 0.0339915, 0.0337733, 0.0338675");
                 }
                 rise_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0290843, 0.0290965, 0.0289526, 0.0289818, 0.0289437");
+                    values("0.0290518, 0.0290323, 0.028897, 0.0288923, 0.0289586");
                 }
             }
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.00176283125;
+            rise_capacitance : 0.0022097375;
         }
         pin ("D") {
             /*
              * setup/hold: pass = Q settles to the captured value with clk->Q at most 110 % of clk->Q with the constraint far from violated (kit violation_delay_degrade_pct 10); bisection to 2 ps; Q load 0.005 pF
              */
-            capacitance : 0.005370871875;
+            capacitance : 0.005447365625;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.00530934375;
+            fall_capacitance : 0.0054628375;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.0054324;
+            rise_capacitance : 0.00543189375;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.00561523, 0.226562, 0.570801", \
-                        "-0.156738, 0.0874023, 0.418213", \
-                        "-0.341064, -0.0725098, 0.321777");
+                    values("0.0263672, 0.252197, 0.608643", \
+                        "-0.0932617, 0.141113, 0.479248", \
+                        "-0.197021, 0.0678711, 0.437744");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.178711, -0.00292969, 0.384033", \
-                        "-0.394775, -0.201904, 0.175293", \
-                        "-0.7146, -0.494873, -0.104248");
+                    values("-0.0981445, 0.0703125, 0.458496", \
+                        "-0.294678, -0.10791, 0.269287", \
+                        "-0.520508, -0.308105, 0.0800781");
                 }
                 related_pin : "CLK";
                 timing_type : "setup_rising";
@@ -181,16 +181,16 @@ library ("avsync3_1__ss_100C_1v60") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.00402832, -0.19812, -0.468384", \
-                        "0.168823, -0.0717773, -0.35083", \
-                        "0.353394, 0.0842285, -0.291504");
+                    values("-0.0157471, -0.213501, -0.488159", \
+                        "0.105103, -0.123413, -0.396973", \
+                        "0.208374, -0.0552979, -0.400269");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.216064, 0.046875, -0.234375", \
-                        "0.432495, 0.24353, -0.0410156", \
-                        "0.754395, 0.534668, 0.207275");
+                    values("0.132568, -0.0212402, -0.295898", \
+                        "0.331421, 0.151245, -0.126709", \
+                        "0.558838, 0.348999, 0.0336914");
                 }
                 related_pin : "CLK";
                 timing_type : "hold_rising";
@@ -206,25 +206,25 @@ library ("avsync3_1__ss_100C_1v60") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00762672, 0.0057552, -0.00058032, -0.0261464, -0.119581", \
-                        "0.00760864, 0.00573776, -0.00059776, -0.0261634, -0.119598", \
-                        "0.00771072, 0.00584016, -0.00049376, -0.0260571, -0.119491", \
-                        "0.00758224, 0.00570976, -0.00062384, -0.0261837, -0.119615", \
-                        "0.00754256, 0.005668, -0.00065984, -0.0262061, -0.119636");
+                    values("0.00769168, 0.00582144, -0.0005192, -0.0260923, -0.119529", \
+                        "0.00770032, 0.0058296, -0.00051104, -0.0260842, -0.119521", \
+                        "0.00769824, 0.00582816, -0.00051216, -0.0260853, -0.119523", \
+                        "0.0076416, 0.00576944, -0.00056736, -0.026133, -0.119567", \
+                        "0.0075792, 0.00570496, -0.00062608, -0.0261766, -0.119604");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0124051, 0.0143406, 0.0207675, 0.0463435, 0.0785427", \
-                        "0.012379, 0.0143154, 0.0207437, 0.0463187, 0.0774794", \
-                        "0.0123934, 0.0143302, 0.0207594, 0.0463277, 0.0736166", \
-                        "0.0124224, 0.0143595, 0.0207885, 0.0463133, 0.060255", \
-                        "0.0125982, 0.0145331, 0.0209629, 0.0459682, 0.0197253");
+                    values("0.0123037, 0.0142384, 0.0206646, 0.0462363, 0.0807365", \
+                        "0.0122853, 0.014219, 0.0206437, 0.0462123, 0.0797128", \
+                        "0.0122989, 0.0142349, 0.0206624, 0.0462261, 0.0759235", \
+                        "0.0123365, 0.014273, 0.0207006, 0.0462346, 0.0634149", \
+                        "0.0125403, 0.01448, 0.0209074, 0.0461027, 0.0270686");
                 }
                 related_pin : "CLK";
             }
             max_capacitance : 0.1;
-            max_transition : 4.31215;
+            max_transition : 4.31143;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -232,38 +232,38 @@ library ("avsync3_1__ss_100C_1v60") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.499693, 0.52546, 0.593616, 0.801115, 1.46853", \
-                        "0.513291, 0.538884, 0.606871, 0.814408, 1.48183", \
-                        "0.561227, 0.587092, 0.655086, 0.862682, 1.53014", \
-                        "0.712853, 0.738606, 0.806772, 1.01474, 1.68227", \
-                        "1.03434, 1.06024, 1.1286, 1.33678, 2.00442");
+                    values("0.419071, 0.44443, 0.512211, 0.71928, 1.38664", \
+                        "0.431072, 0.456646, 0.524363, 0.73149, 1.39886", \
+                        "0.479344, 0.504862, 0.572613, 0.779748, 1.44709", \
+                        "0.612109, 0.637704, 0.705819, 0.913597, 1.58115", \
+                        "0.837801, 0.863523, 0.931714, 1.13979, 1.80745");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.902113, 0.949537, 1.10228, 1.70484, 3.89474", \
-                        "0.915726, 0.962774, 1.11576, 1.71828, 3.90825", \
-                        "0.963537, 1.0108, 1.16378, 1.7664, 3.95622", \
-                        "1.11732, 1.16456, 1.31759, 1.92029, 4.1099", \
-                        "1.44383, 1.4913, 1.64421, 2.24702, 4.4364");
+                    values("0.815611, 0.862853, 1.01562, 1.61818, 3.80807", \
+                        "0.828795, 0.875864, 1.02872, 1.63126, 3.82118", \
+                        "0.877661, 0.92484, 1.07783, 1.68044, 3.87049", \
+                        "1.01362, 1.06108, 1.21395, 1.81668, 4.00632", \
+                        "1.2456, 1.29296, 1.44597, 2.04876, 4.23829");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0879033, 0.109295, 0.169535, 0.396516, 1.26942", \
-                        "0.09053, 0.108421, 0.169687, 0.396192, 1.26929", \
-                        "0.0880323, 0.108525, 0.169471, 0.396521, 1.26939", \
-                        "0.0890795, 0.108377, 0.169804, 0.396632, 1.27014", \
-                        "0.0894231, 0.110037, 0.170689, 0.397595, 1.27052");
+                    values("0.0881902, 0.107663, 0.168935, 0.395664, 1.2686", \
+                        "0.0884574, 0.108236, 0.168472, 0.395557, 1.26892", \
+                        "0.0866304, 0.108108, 0.168855, 0.395553, 1.27055", \
+                        "0.0875677, 0.108436, 0.169264, 0.396591, 1.27034", \
+                        "0.089475, 0.109093, 0.170206, 0.397315, 1.2709");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.15303, 0.2114, 0.417384, 1.25325, 4.31195", \
-                        "0.152359, 0.21178, 0.417508, 1.25311, 4.31213", \
-                        "0.152566, 0.211788, 0.417392, 1.25377, 4.31215", \
-                        "0.152328, 0.211456, 0.417426, 1.25381, 4.31133", \
-                        "0.152863, 0.211466, 0.418009, 1.2572, 4.31108");
+                    values("0.153055, 0.211737, 0.417251, 1.2534, 4.31115", \
+                        "0.152886, 0.211453, 0.417288, 1.25366, 4.31106", \
+                        "0.152322, 0.211751, 0.417229, 1.25285, 4.31143", \
+                        "0.152653, 0.2117, 0.417537, 1.25439, 4.31086", \
+                        "0.152392, 0.211706, 0.418079, 1.25561, 4.31085");
                 }
                 related_pin : "CLK";
                 timing_sense : "non_unate";

@@ -2,7 +2,7 @@
  * avsync3_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync3_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 84e2876a03a041ccb6660c8c4b5cd47ddb94320bc11bcd535e0290f55e755d62
+ * avlint-inputs-sha256: 471b4612a7f402379a472830e3ee64d6b57ee7469dcb5072f71dd360fbf58f94
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */
@@ -70,39 +70,39 @@ library ("avsync3_1__tt_025C_1v80") {
     }
     cell ("avsync3_1") {
         leakage_power () {
-            value : 0.1578762;
+            value : 0.15609636;
             when : "CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.14611464;
+            value : 0.1444482;
             when : "CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.15214266;
+            value : 0.15165882;
             when : "!CLK&D&!Q";
         }
         leakage_power () {
-            value : 0.14458356;
+            value : 0.1445517;
             when : "!CLK&!D&!Q";
         }
         leakage_power () {
-            value : 0.14685552;
+            value : 0.14520996;
             when : "CLK&D&Q";
         }
         leakage_power () {
-            value : 0.14086368;
+            value : 0.1392759;
             when : "CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.16435242;
+            value : 0.1641492;
             when : "!CLK&!D&Q";
         }
         leakage_power () {
-            value : 0.08925588;
+            value : 0.04731822;
             when : "!CLK&D&Q";
         }
         area : 57.5552;
-        cell_leakage_power : 0.14275557;
+        cell_leakage_power : 0.136588545;
         ff ("IQ","IQ_N") {
             clocked_on : "CLK";
             next_state : "D";
@@ -128,51 +128,51 @@ library ("avsync3_1__tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.001805111111;
+            capacitance : 0.00219835;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.001809311111;
+            fall_capacitance : 0.002280494444;
             internal_power () {
                 fall_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0421342, 0.042026, 0.0419445, 0.0417884, 0.0421625");
+                    values("0.0434601, 0.0432389, 0.0430778, 0.0429395, 0.0437188");
                 }
                 rise_power ("power_inputs_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
-                    values("0.0367214, 0.0367355, 0.0366178, 0.0367623, 0.0371601");
+                    values("0.0366242, 0.0366178, 0.036621, 0.0366757, 0.0373948");
                 }
             }
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001800911111;
+            rise_capacitance : 0.002116205556;
         }
         pin ("D") {
             /*
              * setup/hold: pass = Q settles to the captured value with clk->Q at most 110 % of clk->Q with the constraint far from violated (kit violation_delay_degrade_pct 10); bisection to 2 ps; Q load 0.005 pF
              */
-            capacitance : 0.005579963889;
+            capacitance : 0.005586180556;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.005553538889;
+            fall_capacitance : 0.005554972222;
             max_transition : 1.5;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.005606388889;
+            rise_capacitance : 0.005617388889;
             timing () {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.00292969, 0.176514, 0.421875", \
-                        "-0.112793, 0.097168, 0.330322", \
-                        "-0.184814, 0.0837402, 0.336426");
+                    values("0.00927734, 0.192383, 0.441406", \
+                        "-0.0712891, 0.127686, 0.365723", \
+                        "-0.0981445, 0.159424, 0.397461");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.116455, 0.0385742, 0.183838", \
-                        "-0.284912, -0.101807, 0.0825195", \
-                        "-0.441162, -0.234863, 0.00561523");
+                    values("-0.0749512, 0.0715332, 0.207031", \
+                        "-0.221436, -0.0432129, 0.125244", \
+                        "-0.328857, -0.128662, 0.10083");
                 }
                 related_pin : "CLK";
                 timing_type : "setup_rising";
@@ -181,16 +181,16 @@ library ("avsync3_1__tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.00842285, -0.145386, -0.34314", \
-                        "0.119385, -0.0871582, -0.272827", \
-                        "0.189697, -0.0794678, -0.311279");
+                    values("-0.00366211, -0.154175, -0.358521", \
+                        "0.0776367, -0.116821, -0.30249", \
+                        "0.104004, -0.153076, -0.366211");
                 }
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.13916, 0.00622559, -0.0157471", \
-                        "0.30835, 0.136963, 0.0435791", \
-                        "0.466553, 0.266602, 0.0897217");
+                    values("0.0974121, -0.0179443, -0.0245361", \
+                        "0.245728, 0.0831299, 0.00622559", \
+                        "0.354492, 0.161133, 0.00292969");
                 }
                 related_pin : "CLK";
                 timing_type : "hold_rising";
@@ -206,25 +206,25 @@ library ("avsync3_1__tt_025C_1v80") {
                 fall_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.00956718, 0.00719316, -0.00083178, -0.033192, -0.151444", \
-                        "0.00956934, 0.00719658, -0.00082692, -0.0331861, -0.151438", \
-                        "0.00954252, 0.00717102, -0.0008532, -0.0332095, -0.151461", \
-                        "0.00946116, 0.00708768, -0.00092808, -0.0332712, -0.151517", \
-                        "0.00941634, 0.00703908, -0.0009693, -0.0332881, -0.151523");
+                    values("0.00965754, 0.00728478, -0.00074646, -0.0331148, -0.15137", \
+                        "0.00965538, 0.00728298, -0.00074736, -0.033115, -0.15137", \
+                        "0.00947448, 0.00710136, -0.00092808, -0.033295, -0.15155", \
+                        "0.00948726, 0.00711396, -0.00090504, -0.0332557, -0.151506", \
+                        "0.00940878, 0.00703242, -0.00097794, -0.0333032, -0.151539");
                 }
                 rise_power ("power_outputs_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0160015, 0.0184462, 0.0265774, 0.0590504, 0.161413", \
-                        "0.0159529, 0.0183998, 0.0265349, 0.0590116, 0.160915", \
-                        "0.0159768, 0.0184244, 0.0265617, 0.0590396, 0.159116", \
-                        "0.0160724, 0.0185218, 0.0266614, 0.0591381, 0.152497", \
-                        "0.0164068, 0.0188582, 0.0270031, 0.0594713, 0.125781");
+                    values("0.0158918, 0.0183375, 0.0264694, 0.0589464, 0.16184", \
+                        "0.0158294, 0.0182752, 0.0264083, 0.0588865, 0.161331", \
+                        "0.0157122, 0.0181598, 0.0262966, 0.0587761, 0.159455", \
+                        "0.0159716, 0.0184198, 0.0265579, 0.0590357, 0.153589", \
+                        "0.0162864, 0.0187358, 0.0268785, 0.0593523, 0.129751");
                 }
                 related_pin : "CLK";
             }
             max_capacitance : 0.1;
-            max_transition : 2.81009;
+            max_transition : 2.80998;
             power_down_function : "(!VPWR + VGND)";
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
@@ -232,38 +232,38 @@ library ("avsync3_1__tt_025C_1v80") {
                 cell_fall ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.288802, 0.304606, 0.346721, 0.475438, 0.886655", \
-                        "0.30049, 0.316332, 0.358417, 0.487078, 0.898284", \
-                        "0.342991, 0.358735, 0.400807, 0.529511, 0.940729", \
-                        "0.45451, 0.470393, 0.512542, 0.641405, 1.05262", \
-                        "0.611238, 0.627305, 0.669738, 0.798778, 1.20998");
+                    values("0.249454, 0.26517, 0.307096, 0.4355, 0.846683", \
+                        "0.260719, 0.276516, 0.31848, 0.446885, 0.858043", \
+                        "0.301928, 0.317702, 0.359613, 0.488163, 0.899351", \
+                        "0.392416, 0.408218, 0.450246, 0.579082, 0.99032", \
+                        "0.498884, 0.514715, 0.556927, 0.685828, 1.09702");
                 }
                 cell_rise ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.527732, 0.557532, 0.654921, 1.03912, 2.43227", \
-                        "0.538758, 0.568759, 0.666217, 1.05047, 2.44367", \
-                        "0.582234, 0.612258, 0.709796, 1.09406, 2.48727", \
-                        "0.696557, 0.726469, 0.823967, 1.20829, 2.6014", \
-                        "0.857699, 0.887499, 0.985225, 1.36939, 2.76232");
+                    values("0.484161, 0.514001, 0.611381, 0.995628, 2.38897", \
+                        "0.495713, 0.525495, 0.622944, 1.00725, 2.40052", \
+                        "0.538598, 0.568669, 0.666155, 1.05046, 2.44365", \
+                        "0.632312, 0.662275, 0.759808, 1.14418, 2.53718", \
+                        "0.742066, 0.77202, 0.869502, 1.25385, 2.6468");
                 }
                 fall_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0542242, 0.0664602, 0.103692, 0.243579, 0.776399", \
-                        "0.0538824, 0.066077, 0.103775, 0.243679, 0.776171", \
-                        "0.0537062, 0.0659249, 0.103705, 0.243579, 0.777098", \
-                        "0.0541085, 0.0658612, 0.103656, 0.243828, 0.776975", \
-                        "0.055285, 0.0671156, 0.104469, 0.244135, 0.777341");
+                    values("0.0539449, 0.0656427, 0.103378, 0.243137, 0.776098", \
+                        "0.0533222, 0.0654301, 0.10316, 0.24315, 0.776106", \
+                        "0.0533999, 0.0655843, 0.103435, 0.243311, 0.776164", \
+                        "0.0530233, 0.0657367, 0.103787, 0.243863, 0.776873", \
+                        "0.0542872, 0.0663973, 0.104013, 0.244106, 0.776881");
                 }
                 rise_transition ("del_1_5_5") {
                     index_1("0.01, 0.04, 0.15, 0.5, 1.5");
                     index_2("0.0005, 0.002, 0.007, 0.027, 0.1");
-                    values("0.0982636, 0.136666, 0.271376, 0.81635, 2.80883", \
-                        "0.0979924, 0.136667, 0.271279, 0.816017, 2.80842", \
-                        "0.0977477, 0.136614, 0.271408, 0.816112, 2.80829", \
-                        "0.098026, 0.136608, 0.271442, 0.818091, 2.80972", \
-                        "0.0982662, 0.136859, 0.27174, 0.821448, 2.81009");
+                    values("0.0978027, 0.136649, 0.271437, 0.817347, 2.80998", \
+                        "0.0979218, 0.136744, 0.271314, 0.818138, 2.80988", \
+                        "0.0979783, 0.136517, 0.271253, 0.818781, 2.8089", \
+                        "0.0980369, 0.136517, 0.271473, 0.819253, 2.80964", \
+                        "0.0979198, 0.136653, 0.271438, 0.821126, 2.80884");
                 }
                 related_pin : "CLK";
                 timing_sense : "non_unate";
