@@ -320,10 +320,30 @@ def _check_ports(s: Spec):
                        + (" (+ RESET_B)" if s.seq else ""))
 
 
-def canonical_netlist(text: str) -> str:
-    """The netlist as a sorted list of elements without their names, R/C terminals in order:
-    Magic's ext2spice writes the same coupling capacitors in a different order and numbering
-    from one extraction to the next (seen here), which must not look like a changed cell."""
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+NUM_RE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+# significant digits an R or C value keeps in the canonical netlist: Magic's extresist printed
+# the same capacitance as 0.9088f or 0.90879f, 0.0132f or 0.01319f from one fresh extraction
+# of one layout to the next (avsync3_1: three extractions, three netlists), as its memory
+# layout varied; a real change of the layout moves values far more than that
+VALUE_DIGITS = 3
+
+
+def _rounded(value: str, digits: int) -> str:
+    m = NUM_RE.match(value)
+    if not m:
+        return value
+    v = float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
+    return f"{v:.{digits - 1}e}"
+
+
+def canonical_netlist(text: str, digits: int | None = VALUE_DIGITS) -> str:
+    """The netlist as a sorted list of elements without their names, R/C terminals in order
+    and R/C values to `digits` significant digits (None: as written): Magic's ext2spice
+    writes the same coupling capacitors in a different order and numbering, and a few of
+    their values in the last printed digit, from one extraction to the next (seen here),
+    which must not look like a changed cell."""
     lines, cur = [], ""
     for raw in text.splitlines():
         l = raw.split("$")[0].rstrip()
@@ -342,7 +362,8 @@ def canonical_netlist(text: str) -> str:
         t = l.split()
         kind = t[0][0].upper()
         if kind in "RC" and len(t) >= 4:
-            out.append(" ".join([kind] + sorted(t[1:3]) + t[3:]))
+            val = [_rounded(t[3], digits)] if digits else t[3:4]
+            out.append(" ".join([kind] + sorted(t[1:3]) + val + t[4:]))
         elif kind in "XMDRCLV" and not t[0].startswith("."):
             out.append(" ".join([kind] + t[1:]))
         else:
@@ -350,13 +371,15 @@ def canonical_netlist(text: str) -> str:
     return "\n".join(sorted(out)) + "\n"
 
 
-def inputs_hash(spec: Spec, corner: str, cfg_path: Path = CHAR, corners_path: Path = CORNERS) -> str:
+def inputs_hash(spec: Spec, corner: str, cfg_path: Path = CHAR, corners_path: Path = CORNERS,
+                digits: int | None = VALUE_DIGITS) -> str:
     """SHA-256 of what a Liberty file is made from: the netlist (canonical form), the bench
-    template, the characterisation settings, the corner and cell.toml."""
+    template, the characterisation settings, the corner and cell.toml.  digits=None is the
+    first form of the hash (R/C values as written), which --rehash reads."""
     h = hashlib.sha256()
     tpl = TEMPLATES["seq" if spec.seq else "converter"]
     corner_data = read_toml(corners_path).get(corner, {})
-    for part in (canonical_netlist(spec.netlist.read_text()).encode(), tpl.read_bytes(), Path(cfg_path).read_bytes(),
+    for part in (canonical_netlist(spec.netlist.read_text(), digits).encode(), tpl.read_bytes(), Path(cfg_path).read_bytes(),
                  json.dumps(corner_data, sort_keys=True).encode(), spec.toml_text.encode()):
         h.update(hashlib.sha256(part).digest())
     return h.hexdigest()
@@ -1395,6 +1418,27 @@ def _compare_constraints(a, b) -> list[str]:
     return out
 
 
+def rehash(specs: list[Spec], corners: list[str], paths: dict) -> int:
+    """--rehash: move committed Liberty files from the first form of the input hash to
+    today's, only where the first form proves the file was made from today's inputs."""
+    stale = 0
+    for s in specs:
+        for c in corners:
+            path = paths[(s.name, c)]
+            stored = lib_hash(path) if path.exists() else None
+            new = inputs_hash(s, c)
+            if stored == new:
+                print(f"  {path.name}: hash current", flush=True)
+            elif stored is not None and stored == inputs_hash(s, c, digits=None):
+                write_atomic(path, HASH_RE.sub(f"avlint-inputs-sha256: {new}", path.read_text(), count=1))
+                print(f"  {path.name}: hash moved to the rounded form", flush=True)
+            else:
+                stale += 1
+                print(f"  {path.name}: STALE (inputs changed since characterisation): left as it is",
+                      flush=True)
+    return 1 if stale else 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m avlint.charlib", description=__doc__.split("\n\n")[0])
     ap.add_argument("cells", nargs="*", help="cell names or 'all' (cells/*/cell.toml)")
@@ -1415,6 +1459,11 @@ def main(argv=None) -> int:
     ap.add_argument("--reuse", action="store_true",
                     help="read back each session whose deck equals the last run's and whose log "
                          "is complete; simulate the others")
+    ap.add_argument("--rehash", action="store_true",
+                    help="no simulation: give each committed Liberty file the hash of today's "
+                         "form where its stored hash is the first form's hash of today's inputs "
+                         "(R/C values as written); a file whose inputs changed stays as it is "
+                         "and the command fails")
     ap.add_argument("--tag", default="",
                     help="session files are <workdir>/<tag><deck>_<corner>_<part>.spice/.log "
                          "(default lib, kit with --kit)")
@@ -1444,6 +1493,8 @@ def main(argv=None) -> int:
         for s in specs:
             print(f"{s.name}: {s.kind}, {s.netlist}", flush=True)
         paths = {(s.name, c): s.lib_path(c) for s in specs for c in corners}
+        if a.rehash:
+            return rehash(specs, corners, paths)
 
         def write(texts):
             # a deck's cells fully simulated: write them (each file through a temporary

@@ -197,6 +197,17 @@ def test_canonical_netlist_ignores_order_and_names():
     assert charlib.canonical_netlist(a) != charlib.canonical_netlist(c)
 
 
+def test_canonical_netlist_ignores_last_digit_noise_only():
+    """Magic printed one capacitance as 0.9088f or 0.90879f from one extraction of a layout
+    to the next: the same cell.  A value that moves in its first three digits is a change."""
+    a = ".subckt c A B\nC0 A B 0.9088f\nC1 B VGND 0.0132f\nR0 A n1 226.21\n.ends\n"
+    b = ".subckt c A B\nC0 A B 0.90879f\nC1 B VGND 0.01319f\nR0 A n1 226.2\n.ends\n"
+    assert charlib.canonical_netlist(a) == charlib.canonical_netlist(b)
+    assert charlib.canonical_netlist(a, digits=None) != charlib.canonical_netlist(b, digits=None)
+    for old, new in (("0.9088f", "0.918f"), ("226.21", "236.21"), ("0.0132f", "0.0132p")):
+        assert charlib.canonical_netlist(a) != charlib.canonical_netlist(a.replace(old, new)), new
+
+
 def test_hash_changes_with_the_netlist(tmp_path):
     """The staleness comparator can fail: a changed netlist gives another hash."""
     net = tmp_path / "x.spice"

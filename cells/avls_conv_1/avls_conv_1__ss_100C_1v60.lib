@@ -2,7 +2,7 @@
  * avls_conv_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_conv_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 7d37507297728fed3e85d36700f2d508f279633e2b51fa812cefd91bd79089c9
+ * avlint-inputs-sha256: 239037b8fcccebbecf1124b9a8da21b86aacd2210ba88fa9f2d2b3479bc6a2f7
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.6875 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.6875 V.  Leakage 'A' is with A at 0.6875 V.

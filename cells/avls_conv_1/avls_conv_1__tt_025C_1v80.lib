@@ -2,7 +2,7 @@
  * avls_conv_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_conv_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 17ca5582ba0b64dccf2c6a7f5550633611d4864621e8c22018d4fe323428bcaf
+ * avlint-inputs-sha256: d10d42045e30e10c7c1c8c2c5dcf69c3b7f1af7a81d47a7612e80f0f031a2d7e
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.7625 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.7625 V.  Leakage 'A' is with A at 0.7625 V.

@@ -2,7 +2,7 @@
  * avls_ss_2 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_2.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 12b93f5dc2b0a581e1d99865570514e99543341f13785f535ef6e5141f319108
+ * avlint-inputs-sha256: 5e03ff6039a2ff117941340eb9693dbc8a882c22890dc7fead024f3e29cd2aeb
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.5375 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.5375 V.  Leakage 'A' is with A at 0.5375 V.

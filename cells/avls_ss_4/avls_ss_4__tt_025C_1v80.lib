@@ -2,7 +2,7 @@
  * avls_ss_4 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_ss_4.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 4e8fa190e1b2b2b0471a744dd56035662f5f530786b022ff962b6a87100ba2e4
+ * avlint-inputs-sha256: 89fc00357a30c561c40b3d95870f01621228c43f7a4d3531a4b74db41619faf5
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.5375 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.5375 V.  Leakage 'A' is with A at 0.5375 V.

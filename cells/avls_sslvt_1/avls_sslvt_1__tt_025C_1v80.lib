@@ -2,7 +2,7 @@
  * avls_sslvt_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_sslvt_1.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: ec60cd30667624e7d134a4e37e252f0bd467711c2a0a920899a3bbbb9f7202e2
+ * avlint-inputs-sha256: cdbc0cd5d9c8d76bd7838ec02a09a387c3428b47bfb198658475dda1fe35a641
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.45 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.45 V.  Leakage 'A' is with A at 0.45 V.

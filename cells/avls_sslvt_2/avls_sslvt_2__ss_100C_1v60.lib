@@ -2,7 +2,7 @@
  * avls_sslvt_2 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_sslvt_2.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 598ee3c23e4f90732684054e697019fd8d6de9e58dfc9e6b47cc5a265ef10504
+ * avlint-inputs-sha256: 1e91d95d1a142c6c06609b587a17e477403867ffedbfdd430de3633a4c6580db
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.4375 V (reduced swing, cell.toml [swing] ss_100C_1v60); its thresholds are percentages of 0.4375 V.  Leakage 'A' is with A at 0.4375 V.

@@ -2,7 +2,7 @@
  * avls_sslvt_2 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avls_sslvt_2.pex.spice; benches: benches/char_comb.spice, benches/char.toml.
- * avlint-inputs-sha256: 67b6f676dceb8d0db904d99b8ab317a99eb5743fa869acdfa21ba2d6c9d1b51c
+ * avlint-inputs-sha256: 6e9dd71aec179a0766a9490b588e476e07bbaf2feedd1f7121010a169fc90f38
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  * Input A swings 0 to 0.45 V (reduced swing, cell.toml [swing] tt_025C_1v80); its thresholds are percentages of 0.45 V.  Leakage 'A' is with A at 0.45 V.

@@ -2,7 +2,7 @@
  * avmhdff_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avmhdff_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 94200c8906a16abb7bdbaa6f86ef8788e7ef0783473a5dc50fd81669a8cea3c0
+ * avlint-inputs-sha256: 39663b7692751c5cd71fbeaf5758cb56be1908caf9cd210f15435426b85059a9
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

@@ -2,7 +2,7 @@
  * avmhdff_2 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avmhdff_2.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 6319adedc5c7d8bc4036d5f48ab90fcd109a69f277325a30d719a27bd09c1d35
+ * avlint-inputs-sha256: 6d93a56e51d28eabad641520aef4dcbde882a1bb1a85f401b0d3bddbc7d680c9
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

@@ -2,7 +2,7 @@
  * avmhdff_2 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avmhdff_2.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: f671907938f7e7a16e50a0dc3695e29462e6c1c334f4fa6ec1fe98c958543cb1
+ * avlint-inputs-sha256: 911fd8ab61f0c950e2b7adfdfa46704bdfaaf2c626f59d9584a00e7d16e27f45
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

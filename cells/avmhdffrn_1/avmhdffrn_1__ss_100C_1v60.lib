@@ -2,7 +2,7 @@
  * avmhdffrn_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avmhdffrn_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 4a1e7f48ffc1d543bdda77c8a45e9dde3baaf09e0bceddba8f8029753e2503bb
+ * avlint-inputs-sha256: d8042e8ffc67334ac5ef75c53456874347ddc950d44b84b71fbcfd7fb888540d
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

@@ -2,7 +2,7 @@
  * avmhdffrn_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avmhdffrn_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 4c5d4408a916c746dbc995526e077547817d5533d5919dc3c6190c09c2ee6bd9
+ * avlint-inputs-sha256: 655b98ab6f16c8199677c323eef5dd0f73ca5fb5638e1d9030cdb7e8c71cbdf8
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

@@ -2,7 +2,7 @@
  * avsync2_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync2_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 061766d5f8b9724bcbce3aed80e4ce13ceef3cd8ee3f9d58997b8595f4f7196c
+ * avlint-inputs-sha256: 3099d26c87c2ad3f2711b3f92ae965c3217c68e7f740f5fdac803ce2078acea5
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

@@ -2,7 +2,7 @@
  * avsync2_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync2_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: ea5a2a276d27b7890e9817b3f6878e4ada2d35315279d29f316fc2c1d15f6547
+ * avlint-inputs-sha256: 8bfc3e845f1a36a2843fb6096dc6fac328b1eba4e1d62f1c5ffc222f9cf182bc
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

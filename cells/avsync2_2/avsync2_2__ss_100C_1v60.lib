@@ -2,7 +2,7 @@
  * avsync2_2 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync2_2.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: eee6cf75b96ea06c23c0e97faf789c67d054b0cf2be5df74f65fd2a18644b64d
+ * avlint-inputs-sha256: dd07ca6a046480a20d7cd4b6ec8179fa04fca49b13e6dc96a0b23b6608c291ef
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

@@ -2,7 +2,7 @@
  * avsync2_2 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync2_2.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 4fd6e3c022bd90791fd75cef128a79a8cd4907ddfbae45937b386181eec376ef
+ * avlint-inputs-sha256: 9576428cfa97bbd0b9a5bc4844727183ad3de37e555fd958a2c6d816a42eb62d
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

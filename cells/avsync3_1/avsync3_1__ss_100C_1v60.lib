@@ -2,7 +2,7 @@
  * avsync3_1 at ss_100C_1v60: ss models, 100 C, VPWR 1.6 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync3_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: c16207c4a632a8348b7d2394a648f66f02b0b0b12a9f7f5f74ecf2d35f874534
+ * avlint-inputs-sha256: 448fb969d29dd74038a35d22e5f62f99a2f63b236dd6688ccf6e3bba4f557ccb
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

@@ -2,7 +2,7 @@
  * avsync3_1 at tt_025C_1v80: tt models, 25 C, VPWR 1.8 V.
  * Written by avlint/charlib.py (python3 -m avlint.charlib); do not edit.
  * Netlist: RC-extracted layout (Magic extresist) avsync3_1.pex.spice; benches: benches/char_seq.spice, benches/char.toml.
- * avlint-inputs-sha256: 471b4612a7f402379a472830e3ee64d6b57ee7469dcb5072f71dd360fbf58f94
+ * avlint-inputs-sha256: cbf3d9bb3f014be257d09a439998be55bb9ab1044fc6aa6546546ede3377087a
  * Tables: input slew 0.01, 0.04, 0.15, 0.5, 1.5 ns (20-80 %, driven as a linear ramp of slew / 0.6); output load 0.0005, 0.002, 0.007, 0.027, 0.1 pF.
  * Delays from 50 % of the input to 50 % of the output; internal energy per arc = energy from VPWR in the edge window less the leakage and less half C.VPWR^2 of the load (as the kit splits it).
  */

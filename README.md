@@ -27,7 +27,7 @@ into Liberty by our own characteriser, and checked by `avlint check`.
 | `make sim` | converters on their RC-extracted netlists at tt (25 C, 1.80 V) and ss (100 C, 1.60 V): full swing and stated swing convert (`benches/convert.toml`) |
 | `make equiv` | every cell on its RC-extracted netlist against its Verilog model, tt and ss (clocked cells: latency and reset) |
 | `make lef` | `cells/<cell>/<cell>.lef` written by Magic (`lef write -toplayer`; a pin net that also runs on met1 keeps its li1 as the port) |
-| `make lib` | `cells/<cell>/<cell>__{tt_025C_1v80,ss_100C_1v60}.lib` by `avlint/charlib.py` for every cell (`LIBKINDS=converter` for the converters alone: 78 s on 2 cores here; the ten clocked cells took about 3 h on 8 cores, the level-shifting synchronisers' constraint bisections being the longest sessions: avlssync2rn_1's took 80-95 min each on a loaded machine, avsync3_1 with avsync3rn_1 about 45 min; `--reuse` reads back every session whose deck and log are unchanged, `--replay` rebuilds the files from the last run's logs without simulating) |
+| `make lib` | `cells/<cell>/<cell>__{tt_025C_1v80,ss_100C_1v60}.lib` by `avlint/charlib.py` for every cell (`LIBKINDS=converter` for the converters alone: 78 s on 2 cores here; the ten clocked cells took about 3 h on 8 cores, the level-shifting synchronisers' constraint bisections being the longest sessions: avlssync2rn_1's took 80-95 min each on a loaded machine, avsync3_1 with avsync3rn_1 52 min on 8 cores; `--reuse` reads back every session whose deck and log are unchanged, `--replay` rebuilds the files from the last run's logs without simulating) |
 | `make sta` | OpenSTA reads every Liberty file (any Warning fails) and times each cell between kit buffers |
 | `make swing` | the converters' input-swing sweep at tt and ss: `reports/<cell>.json`, `reports/converters.md` |
 | `make flops` | clock-to-Q, setup, hold (tt and ss), tau and MTBF (tt) of the flops and synchronisers beside dfxtp_1/dfrtp_1: `reports/<cell>.json`, `reports/flops.md`; each bench job's result is kept in `build/flops/jobs/`, so an interrupted run resumes |
