@@ -68,10 +68,11 @@ sta: ## OpenSTA: each cells/*/*.lib reads without Warning/Error and times betwee
 
 .PHONY: lib sta
 
-# tau (the slowest bench) only where the reports need it, to keep `make flops` near an hour
-# on 8 cores; FLOPNOTAU= benches tau for every cell (the level-shifting ones never: see
-# avlint/flopbench.py our_cell)
-FLOPNOTAU ?= avmhdff_2 avsync2_2 avsync2rn_1 avsync3_1 avsync3rn_1
+# tau (the slowest bench) for every cell but the level-shifting ones (never: see
+# avlint/flopbench.py our_cell); FLOPNOTAU="cell ..." skips it for those cells.  A tau job
+# took 6-62 min per cell at tt here (the three-flop chains the longest); build/flops/jobs keeps each
+# job, so only cells whose netlist or bench changed run again
+FLOPNOTAU ?=
 FLOPWORKERS ?= 7
 # tau at tt only (the aims compare tau at tt); FLOPTAUCORNERS= benches it at every corner
 FLOPTAUCORNERS ?= tt_025C_1v80
