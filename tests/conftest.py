@@ -70,3 +70,58 @@ def case_module(filename: str):
         sys.modules[name] = mod
         spec.loader.exec_module(mod)
     return sys.modules[name]
+
+
+# --- a scratch copy of the library, for runs that must not touch the real one -------------
+REPO = Path(__file__).resolve().parent.parent
+LIBRARY_PARTS = ("avlint.toml", "template", "cells", "docs", "benches", "block", "reports")
+
+
+def scratch_library(dest: Path, cells: tuple[str, ...] = ()) -> Path:
+    """A copy of this library's committed folders (LIBRARY_PARTS) at dest, plus the build
+    folders of `cells` copied from build/ (each cell built first where it is not): a library
+    of its own that `avlint --root dest` checks, so a test can damage it freely."""
+    import subprocess
+    files = subprocess.run(["git", "ls-files", "-z", "--", *LIBRARY_PARTS], cwd=REPO,
+                           capture_output=True, text=True, check=True).stdout.split("\0")
+    for f in filter(None, files):
+        src = REPO / f
+        if src.is_file():
+            (dest / f).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(src, dest / f)
+    if cells:
+        need_kit()
+        need_tool("magic")
+        from avlint import flow
+        for c in cells:
+            if not (flow.BUILD / c / f"{c}.gds").exists():
+                flow.build(c)
+            shutil.copytree(flow.BUILD / c, dest / "build" / c,
+                            ignore=shutil.ignore_patterns("*.log", "bench"), dirs_exist_ok=True)
+            if (flow.BUILD / c / "bench").is_dir():
+                shutil.copytree(flow.BUILD / c / "bench", dest / "build" / c / "bench", dirs_exist_ok=True)
+    return dest
+
+
+def run_avlint(root: Path, *args, cwd: Path | None = None, timeout: int = 900):
+    """`avlint --root root ARGS` in a subprocess started outside this repository (so nothing
+    can fall back on it); returns the CompletedProcess (text output)."""
+    import subprocess
+    env = {**os.environ, "PYTHONPATH": str(REPO)}
+    env.pop("AVLINT_ROOT", None)
+    return subprocess.run([sys.executable, "-m", "avlint.cli", "--root", str(root), *map(str, args)],
+                          cwd=str(cwd or root.parent), env=env, capture_output=True, text=True,
+                          timeout=timeout)
+
+
+def tree_digest(root: Path, parts=("cells", "template", "docs", "benches", "reports", "avlint.toml")) -> dict:
+    """{relative path: sha256} of every file under `parts` of root: equal before and after a
+    run proves the run wrote none of the committed files."""
+    import hashlib
+    out = {}
+    for part in parts:
+        p = Path(root) / part
+        for f in ([p] if p.is_file() else sorted(p.rglob("*")) if p.is_dir() else []):
+            if f.is_file():
+                out[str(f.relative_to(root))] = hashlib.sha256(f.read_bytes()).hexdigest()
+    return out

@@ -15,7 +15,7 @@ from pathlib import Path
 from ..model import pdk_root, BadInput, read_toml
 from .magic import ToolError
 
-SETTINGS = Path(__file__).resolve().parents[2] / "benches" / "ngspice.toml"
+SETTINGS: Path | None = None   # benches/ngspice.toml of the library (None: under avlint.ROOT)
 
 _MEAS = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 _FAIL = re.compile(r"^(\w+)\s*=\s*failed|meas\w*\s+(\w+).*failed", re.M | re.I)
@@ -27,10 +27,12 @@ def models() -> Path:
 
 def settings() -> dict:
     """benches/ngspice.toml: what every ngspice run of ours is told in its .spiceinit."""
-    cfg = read_toml(SETTINGS)
+    from .. import ROOT
+    path = SETTINGS or ROOT / "benches" / "ngspice.toml"
+    cfg = read_toml(path)
     n = cfg.get("num_threads")
     if not isinstance(n, int) or isinstance(n, bool) or n < 1:
-        raise BadInput(SETTINGS, f"num_threads must be a positive integer, is {n!r}")
+        raise BadInput(path, f"num_threads must be a positive integer, is {n!r}")
     return cfg
 
 
