@@ -11,8 +11,10 @@ CELLS ?= all
 help: ## list the targets
 	@grep -E '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-12s %s\n", $$1, $$2}'
 
-setup: ## install the Python packages the project imports; check the EDA tools and the kit
+deps: ## pip-install avlint (editable) and the Python packages it imports (pyproject.toml)
 	$(PYTHON) -m pip install -q -e .
+
+setup: ## check every tool the project calls (docs/setup.toml), the kit and ORFS; apt-get installs a missing tool's Debian package
 	$(PYTHON) -m avlint.doctor
 
 test: ## run the test suite (tool-dependent tests fail instead of skipping when CI=true); results in build/junit.xml
@@ -65,7 +67,7 @@ bench: ## speed of the static checks over every hd cell of the kit (cells per se
 clean: ## remove build/
 	rm -rf build
 
-.PHONY: help setup test unmet cells drc lvs hier sim lef swing plots equiv check pins kitcheck bench clean
+.PHONY: help deps setup test unmet cells drc lvs hier sim lef swing plots equiv check pins kitcheck bench clean
 
 CORNERS ?= tt_025C_1v80,ss_100C_1v60
 LIBKINDS ?= converter sync flop

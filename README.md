@@ -7,14 +7,25 @@ checked in DRC (Magic `drc(full)` and the kit's KLayout deck), LVS (netgen again
 hand-written CDL), simulated after RC extraction against its Verilog model, characterised
 into Liberty by our own characteriser, and checked by `avlint check`.
 
-## Set-up (a fresh machine of this kind: EDA tools on PATH, the kit in `$PDK_ROOT`)
+## Set-up (a fresh machine of this kind: Debian, EDA tools on PATH, the kit in `$PDK_ROOT`)
 
-    make setup      # pip-installs every Python package avlint imports (pyproject.toml); names
-                    # any missing EDA tool (magic netgen ngspice klayout openroad sta yosys
-                    # iverilog make), a missing $PDK_ROOT/sky130A or OpenROAD-flow-scripts
-                    # missing at $FLOW_HOME (the block), and stops
-    make test       # the test suite (CI runs it with CI=true: a missing tool fails, never skips)
-                    # into build/junit.xml; .ci/run then prints the unmet list (below)
+    make deps       # pip-installs avlint (editable) and every Python package it imports (pyproject.toml)
+    make setup      # checks every tool the project calls (docs/setup.toml: magic netgen ngspice
+                    # libngspice klayout openroad sta yosys iverilog vvp make git), $PDK_ROOT/sky130A
+                    # and OpenROAD-flow-scripts at $FLOW_HOME; a missing tool with a Debian package
+                    # is installed with apt-get (as root), anything else is named and it stops
+
+`.ci/run` runs exactly these two, then `CI=true make test` (below) and prints the unmet
+list.  It passes with an empty `HOME`.
+
+avlint checks the library it is run in: the nearest folder at or above the current one that
+holds an `avlint.toml` (its `[library]` names the template, the cell folders and the build
+folder), or `avlint --root DIR ...`, or `$AVLINT_ROOT`; never its own install folder.
+Installed with pip elsewhere, `cd my-library && avlint check` checks `my-library`.
+
+## The tests
+
+    make test       # pytest into build/junit.xml (about 32 min on 2 cores; CI=true: a missing tool fails)
 
 ## The main job
 
