@@ -6,6 +6,10 @@
     avlint sim   CELL ...|all      conversion / function after RC extraction at tt and ss
 
 Every step prints one progress line per cell and writes build/<cell>/<N>_<step>.json.
+drc, lvs and lef run in a clean folder of their own (build/<cell>/<step>/); a step first
+removes its old record, so one that fails leaves none.  Bad input (a layout Magic cannot
+read, a GDS without the cell, a missing or empty CDL, an unknown cell) is model.BadInput:
+exit 2 with the file and the fault.
 """
 from __future__ import annotations
 
@@ -13,12 +17,16 @@ import dataclasses
 import importlib.util
 import json
 import re
+import shutil
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import CELLS, BUILD
 from .model import BadInput, kit_dir
 from .tools import magic, klayout, netgen
+from . import lefwrite
+from .lefwrite import pins_on_layer  # noqa: F401  (flow.pins_on_layer, as before)
 from layout.geom import Cell, Inst, write_mag, atomic_write
 from layout.draw import finish
 
@@ -35,7 +43,7 @@ def resolve(names: list[str]) -> list[str]:
     known = set(all_cells())
     for n in names:
         if n not in known:
-            raise BadInput(CELLS / n / "gen.py", f"no generator for cell {n!r} (known: {', '.join(sorted(known))})")
+            raise BadInput(CELLS / n / "gen.py", f"unknown cell {n!r}: no generator (known: {', '.join(sorted(known))})")
     return names
 
 
@@ -58,9 +66,61 @@ def builddir(cell: str, d: Path | None = None) -> Path:
     return Path(d) if d is not None else BUILD / cell
 
 
+def record(cell: str, step: str, d: Path | None = None) -> Path:
+    """build/<cell>/<N>_<step>.json: what the step found last."""
+    return builddir(cell, d) / f"{STEPS[step]}_{step}.json"
+
+
 def save_step(cell: str, step: str, data: dict, d: Path | None = None) -> None:
-    atomic_write(builddir(cell, d) / f"{STEPS[step]}_{step}.json",
-                 json.dumps(data, indent=1, sort_keys=True) + "\n")
+    atomic_write(record(cell, step, d), json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def begin_step(cell: str, step: str, d: Path, legacy: tuple[str, ...] = ()) -> None:
+    """A step first removes its old record, so one that fails (any exception) leaves
+    none behind saying what the last good run found; and the files `legacy` (globs in d)
+    that earlier versions of the step wrote beside the layout."""
+    record(cell, step, d).unlink(missing_ok=True)
+    for pattern in legacy:
+        for f in Path(d).glob(pattern):
+            if f.is_file():
+                f.unlink()
+
+
+def step_dir(d: Path, step: str) -> Path:
+    """d/<step>/, emptied: every run of a step starts in a clean folder of its own, so no
+    stale .ext, netlist or report can stand in for a fresh one."""
+    w = Path(d) / step
+    if w.exists():
+        shutil.rmtree(w)
+    w.mkdir(parents=True)
+    return w
+
+
+@contextmanager
+def copy_named_as(src: Path, work: Path):
+    """Copy the layout `src` into a step's folder `work`; a fault the tool finds in the
+    copy, or in a cell the copy uses that is nowhere (Magic looked for it in `work`),
+    names `src`, the file the user has."""
+    copy = Path(work) / Path(src).name
+    shutil.copy2(src, copy)
+    try:
+        yield copy
+    except BadInput as e:
+        p = Path(e.path)
+        if p == copy or (p.parent == Path(work) and not p.exists()):
+            raise BadInput(src, e.what) from None
+        raise
+
+
+def layout_width(mag: Path) -> int:
+    """The cell's width in DU from its .mag's FIXED_BBOX (the generator's boundary)."""
+    box = magic.mag_property(mag, "FIXED_BBOX")
+    try:
+        x1, _, x2, _ = (int(v) for v in box.split())
+    except (AttributeError, ValueError):
+        raise BadInput(mag, f"no FIXED_BBOX property of four integers (found {box!r}): the cell "
+                            "boundary is unknown")
+    return x2 - x1
 
 
 # ---------------------------------------------------------------------------
@@ -89,10 +149,11 @@ def build(cell: str, d: Path | None = None, damage=None) -> dict:
     generator's internal net labels (the first flop's master nodes f0_m, f0_mb), which
     name those nodes in the RC extraction the benches simulate (sim.pex): the tau bench
     probes f0_mb.  damage, if given, edits the generated layout first (tests/damage)."""
+    d = builddir(cell, d)
+    begin_step(cell, "build", d)
     c = generate(cell)
     if damage is not None:
         damage(c)
-    d = builddir(cell, d)
     bd = bench_dir(cell, d)
     bd.mkdir(parents=True, exist_ok=True)
     for stale in list(d.glob("*.ext")) + list(bd.glob("*.ext")):
@@ -164,135 +225,74 @@ def arrays(cell: str, width: int, d: Path | None = None) -> dict[str, tuple[Path
 
 
 def drc(cell: str, d: Path | None = None) -> dict:
+    """Both DRC contexts (arrays) in build/<cell>/drc/: Magic drc(full) on the .mag, the
+    kit's KLayout deck on the cell's own GDS placed as a placer would.  Both inputs are
+    checked first (a .mag Magic reads whole, a GDS whose top cell is the cell)."""
     d = builddir(cell, d)
+    begin_step(cell, "drc", d, legacy=(f"{cell}_taps.*", f"{cell}_array.*", f"drc_{cell}_*"))
+    mag = magic.check_mag(d / f"{cell}.mag")
     gds = d / f"{cell}.gds"
     if not gds.exists():
-        raise BadInput(gds, "GDS not found (run `make cells` first)")
-    width = json.loads((d / "1_build.json").read_text())["width_um"] * 200
-    ctx = arrays(cell, int(round(width)), d)
-    res = {"cell": cell}
+        raise BadInput(gds, "GDS not found (run `avlint build` first)")
+    klayout.read_gds(gds, cell)
+    w = step_dir(d, "drc")
+    ctx = arrays(cell, layout_width(mag), w)
     kit_gds = kit_dir() / "gds" / "sky130_fd_sc_hd.gds"
-    for key, (mag, insts) in ctx.items():
-        top = mag.stem
-        m = magic.drc_full(d, top)
-        # KLayout checks the cell's own GDS placed as a placer would (not regenerated)
+    for key, (m, insts) in ctx.items():   # KLayout's inputs first: a bad GDS fails at once
         src = {i.cell: (gds if i.cell == cell else kit_gds) for i in insts}
-        klayout.assemble(top, insts, src, d / f"{top}.gds")
-        k = klayout.drc(d / f"{top}.gds", top, d / f"{top}.lyrdb")
-        res[key] = {"magic": m, "klayout": k}
+        klayout.assemble(m.stem, insts, src, w / f"{m.stem}.gds")
+    res = {"cell": cell}
+    with copy_named_as(mag, w):
+        for key, (m, insts) in ctx.items():
+            top = m.stem
+            res[key] = {"magic": magic.drc_full(w, top),
+                        "klayout": klayout.drc(w / f"{top}.gds", top, w / f"{top}.lyrdb")}
     res["ok"] = all(res[k]["magic"]["count"] == 0 and res[k]["klayout"]["count"] == 0 for k in ctx)
     save_step(cell, "drc", res, d)
     return res
 
 
 def lvs(cell: str, d: Path | None = None) -> dict:
+    """Magic extracts the layout in build/<cell>/lvs/, netgen compares it with the hand
+    CDL there; the extracted netlist is also left at build/<cell>/<cell>.lvs.spice (the
+    benches' and tests' LVS netlist of this build)."""
     d = builddir(cell, d)
+    begin_step(cell, "lvs", d, legacy=("lvs.rpt", "lvs.json", "lvs.log", "extract_lvs.*", "*.ext",
+                                       f"{cell}.lvs.spice"))
     cdl = CELLS / cell / f"{cell}.cdl"
     if not cdl.exists():
         raise BadInput(cdl, "hand CDL not found")
     check_cdl(cdl, cell)
-    sp = magic.extract_lvs(d, cell)
-    r = netgen.lvs(sp, cell, cdl, cell, d / "lvs.rpt")
+    mag = magic.check_mag(d / f"{cell}.mag")
+    w = step_dir(d, "lvs")
+    with copy_named_as(mag, w):
+        sp = magic.extract_lvs(w, cell)
+    shutil.copy2(sp, d / sp.name)
+    r = netgen.lvs(sp, cell, cdl, cell, w / "lvs.rpt")
     r["cell"] = cell
     save_step(cell, "lvs", r, d)
     return r
 
 
 def lef(cell: str, d: Path | None = None, commit: bool = True) -> dict:
-    """Magic writes the LEF from the layout (`lef write -toplayer`: met1 rails, li1 pins
-    whole, OBS for the rest).  commit: copy it to cells/<cell>/<cell>.lef (through a
-    temporary file); otherwise compare with the committed one."""
+    """Magic writes the LEF from the layout into build/<cell>/lef/, checked before it may
+    replace cells/<cell>/<cell>.lef (avlint/lefwrite.py: a result that lost a pin, its
+    SIZE or its CLASS is refused).  commit: copy it there (through a temporary file);
+    otherwise compare with the committed one."""
     d = builddir(cell, d)
-    if not (d / f"{cell}.mag").exists():
-        raise BadInput(d / f"{cell}.mag", "layout not found (run `make cells` first)")
-    top, full = magic.lef_write(d, cell)
-    new = pins_on_layer(top.read_text(), full.read_text())
-    dst = CELLS / cell / f"{cell}.lef"
-    if commit:
-        atomic_write(dst, new)
-        same = True
-    else:
-        same = dst.exists() and dst.read_text() == new
-    r = {"cell": cell, "lef": str(dst), "equal_to_committed": same}
+    begin_step(cell, "lef", d)
+    mag = magic.check_mag(d / f"{cell}.mag")
+    w = step_dir(d, "lef")
+    with copy_named_as(mag, w):
+        r = lefwrite.write(cell, w, CELLS / cell, commit)
     save_step(cell, "lef", r, d)
     return r
 
 
-def _pin_blocks(lef: str) -> dict[str, dict[str, list[str]]]:
-    """{pin: {layer: [RECT lines]}} of the PORTs of a LEF macro."""
-    out, pin, layer, inport = {}, None, None, False
-    for line in lef.splitlines():
-        t = line.split()
-        if t[:1] == ["PIN"]:
-            pin, layer = t[1], None
-            out[pin] = {}
-        elif pin and t[:1] == ["PORT"]:
-            inport = True
-        elif pin and inport and t[:1] == ["LAYER"]:
-            layer = t[1]
-            out[pin].setdefault(layer, [])
-        elif pin and inport and t[:1] == ["RECT"]:
-            out[pin][layer].append(line.strip())
-        elif pin and inport and t == ["END"]:
-            inport = False
-        elif pin and t == ["END", pin]:
-            pin = None
-    return out
-
-
-def pins_on_layer(lef: str, full: str, layer: str = "li1") -> str:
-    """Magic's `lef write -toplayer` gives a signal pin whose net also runs on met1 inside
-    the cell (RESET_B) a met1 port.  The template puts every pin on li1, as the kit does:
-    such a pin's port becomes the whole li1 geometry of its net (read from the LEF written
-    with every layer, `full`), and its met1 moves to OBS."""
-    full_pins = _pin_blocks(full)
-    lines = lef.splitlines()
-    out, moved, taken, i = [], [], set(), 0
-    while i < len(lines):
-        t = lines[i].split()
-        if t[:1] == ["PIN"]:
-            name = t[1]
-            j = i
-            while lines[j].split() != ["END", name]:
-                j += 1
-            block = lines[i:j + 1]
-            signal = any(b.split()[:2] == ["USE", "SIGNAL"] for b in block)
-            layers = [b.split()[1] for b in block if b.split()[:1] == ["LAYER"]]
-            if signal and any(l != layer for l in layers) and full_pins.get(name, {}).get(layer):
-                ps = next(k for k, b in enumerate(block) if b.strip() == "PORT")
-                pe = next(k for k in range(ps + 1, len(block)) if block[k].strip() == "END")
-                cur = None
-                for b in block[ps + 1:pe]:
-                    if b.split()[:1] == ["LAYER"]:
-                        cur = b.split()[1]
-                    elif b.split()[:1] == ["RECT"]:
-                        moved.append((cur, b.strip()))
-                rects = full_pins[name][layer]
-                taken.update(rects)
-                block = (block[:ps + 1] + [f"      LAYER {layer} ;"] + [f"        {r}" for r in rects]
-                         + block[pe:])
-            out += block
-            i = j + 1
-            continue
-        out.append(lines[i])
-        i += 1
-    if not moved:
-        return lef
-    k = next(k for k, l in enumerate(out) if l.strip() == "OBS")
-    e = next(j for j in range(k + 1, len(out)) if out[j].strip() == "END")
-    obs = [l for l in out[k + 1:e] if l.strip() not in taken]
-    by_layer: dict[str, list[str]] = {}
-    for lay, r in moved:
-        by_layer.setdefault(lay, []).append(r)
-    for lay in sorted(by_layer):
-        obs.append(f"      LAYER {lay} ;")
-        obs += [f"        {r}" for r in by_layer[lay]]
-    out = out[:k + 1] + obs + out[e:]
-    return "\n".join(out) + ("\n" if lef.endswith("\n") else "")
-
-
 def check_cdl(cdl: Path, cell: str) -> None:
     text = cdl.read_text()
+    if not text.strip():
+        raise BadInput(cdl, "empty CDL file")
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
         raise BadInput(cdl, f"no .subckt {cell}")
     if ".PININFO" not in text:
@@ -323,7 +323,7 @@ def run(args) -> int:
         except KeyError:
             print(f"[{i}/{len(cells)}] {cell}: sim: no conversion bench for this kind of cell", flush=True)
             continue
-        except magic.ToolError as e:
+        except magic.ToolError as e:   # the tool failed for a reason of its own: next cell
             print(f"[{i}/{len(cells)}] {cell}: {step} FAILED: {e}", flush=True)
             bad += 1
             continue

@@ -7,11 +7,15 @@ groups derived from the tables actually used; then one cell group with pg_pin, p
 timing and internal_power groups.  No wall-clock stamps: the same data gives the same text.
 
     text = library_text(lib)          # lib: see the keys read in library_text / _cell
+    replace_file(path, text)          # refused (BadInput) when it lost a cell, pin or table
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 from typing import Sequence
+
+# the writer's way to a committed file: checked against the file it replaces, then renamed
+from .libguard import refusals, replace_file  # noqa: F401
 
 # table kinds -> (template group, variable_1, variable_2, name prefix)
 KINDS = {
