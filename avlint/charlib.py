@@ -1274,14 +1274,10 @@ def rewrite(paths: list[Path], write: bool = True, ds: dict | None = None) -> di
 
 
 def write_atomic(path: Path, text: str):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    try:
-        tmp.write_text(text)
-        os.replace(tmp, path)
-    finally:
-        if tmp.exists():
-            tmp.unlink()
+    """Replace a Liberty file: refused (BadInput, the file left as it was) when the new text
+    lost a cell, pin or table of the committed one (liberty_writer.replace_file)."""
+    from .liberty_writer import replace_file
+    replace_file(path, text)
 
 
 # ---------------------------------------------------------------------------- driver
