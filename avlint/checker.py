@@ -9,9 +9,18 @@
 Prints one line per cell and its violations (`rule : message : value : where`), writes
 build/<cell>/10_check.{txt,json} (see avlint/report.py for the schema).
 Exit 0 clean, 1 any violation, 2 bad input (message names the file and what is wrong).
+
+Bad input is found at two moments.  Before any check: a CELL|DIR that names no cell, a
+case.toml that cannot be read, an own cell lacking a view file (readers/cell.py
+view_faults): every such fault is printed, no check runs, no report is written and the
+old reports of those cells (and the --json file) are removed, so none stands in for this
+run.  During the checks: a view that its reader (or the tool that reads it downstream)
+rejects becomes rule input.1 of the check that read it.  The --json file is written
+whole or not at all (written to a temporary file, then renamed).
 """
 from __future__ import annotations
 
+import json
 import sys
 from pathlib import Path
 
@@ -44,18 +53,37 @@ def select(only: str | None):
     return [m for m in mods if m.__name__.rsplit(".", 1)[1] in want]
 
 
-def cells_from(args):
+def cells_from(args) -> tuple[list, list[BadInput]]:
+    """The cells the arguments name, and the faults met resolving them (one per argument
+    that names no cell, one per view an own cell lacks)."""
     from .readers import cell as rc
-    out = [rc.resolve(a) for a in args.cells]
+    out, faults = [], []
+
+    def add(fn, *a):
+        try:
+            out.append(fn(*a))
+        except BadInput as e:
+            faults.append(e)
+
+    for a in args.cells:
+        add(rc.resolve, a)
     if args.kit:
-        names = rc.kit_names() if args.kit == ["all"] else args.kit
-        out += [rc.kit_cell(n) for n in names]
+        try:
+            names = rc.kit_names() if args.kit == ["all"] else args.kit
+        except BadInput as e:
+            faults.append(e)
+            names = []
+        for n in names:
+            add(rc.kit_cell, n)
     if not args.cells and not args.kit:
         folders = sorted(p.name for p in CELLS.glob("*/") if p.is_dir()) if CELLS.is_dir() else []
         if not folders:
-            raise BadInput(CELLS, "no cell folders to check (give CELL|DIR or --kit)")
-        out += [rc.own_cell(n) for n in folders]
-    return out
+            faults.append(BadInput(CELLS, "no cell folders to check (give CELL|DIR or --kit)"))
+        for n in folders:
+            add(rc.own_cell, n)
+    for c in out:
+        faults += rc.view_faults(c)
+    return out, faults
 
 
 def check_cell(cell, template, mods) -> Report:
@@ -69,6 +97,10 @@ def check_cell(cell, template, mods) -> Report:
             res.notes.append(f"not applicable: {e}")
         except BadInput as e:
             res.violations = [Violation(rep.INPUT_RULE, rep.INPUT_MESSAGE, e.what, e.path)]
+        notes = getattr(cell, "notes", None)
+        if notes:      # what a tool said reading a view for this check, without a verdict
+            res.notes += notes
+            notes.clear()
         report.results.append(res)
     return report
 
@@ -81,10 +113,42 @@ def report_dir(out: Path, cell) -> Path:
     return Path(out) / cell.name
 
 
+def _error_lines(items) -> list[str]:
+    """'avlint: error: FILE: FAULT' once per distinct (file, fault), in order."""
+    seen, out = set(), []
+    for where, what in items:
+        line = f"avlint: error: {where}: {what}"
+        if line not in seen:
+            seen.add(line)
+            out.append(line)
+    return out
+
+
+def _forget(path: Path) -> None:
+    """Remove an old report this run will not replace."""
+    try:
+        Path(path).unlink()
+    except FileNotFoundError:
+        pass
+
+
 def run(args) -> int:
+    from layout.geom import atomic_write
+    if args.json:
+        _forget(args.json)
     template = load_template(args.template)
     mods = select(args.only)
-    cells = cells_from(args)
+    cells, faults = cells_from(args)
+    if faults:
+        for cell in cells:
+            for f in ("10_check.txt", "10_check.json"):
+                _forget(report_dir(args.out, cell) / f)
+        for line in _error_lines((e.path, e.what) for e in faults):
+            print(line, file=sys.stderr)
+        print(f"bad input: {len(faults)} fault(s) before any check; nothing checked", file=sys.stderr)
+        return 2
+    from .readers.cell import read_downstream
+    read_downstream(cells)
     reports = []
     for cell in cells:
         r = check_cell(cell, template, mods)
@@ -97,15 +161,13 @@ def run(args) -> int:
                 for v in x.violations:
                     print(f"  {v.line()}")
     if args.json:
-        rep.write_json(args.json, reports, str(args.template))
+        atomic_write(Path(args.json), json.dumps(rep.aggregate(reports, str(args.template)), indent=1) + "\n")
     t = rep.totals(reports)
     print(f"{t['cells']} cells, {t['failed']} failed, {t['violations']} violations"
           + (f", {t['bad_input']} with bad input" if t["bad_input"] else ""))
-    for r in reports:
-        for x in r.results:
-            for v in x.violations:
-                if v.rule == rep.INPUT_RULE:
-                    print(f"avlint: error: {v.where}: {v.value}", file=sys.stderr)
+    for line in _error_lines((v.where, v.value) for r in reports for x in r.results
+                             for v in x.violations if v.rule == rep.INPUT_RULE):
+        print(line, file=sys.stderr)
     if t["bad_input"]:
         return 2
     return 1 if t["failed"] else 0

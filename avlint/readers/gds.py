@@ -211,11 +211,15 @@ def read_layout(path: str, mtime: float = 0.0) -> db.Layout:
     p = Path(path)
     if not p.is_file():
         raise BadInput(p, "GDS file not found")
+    if p.stat().st_size == 0:
+        raise BadInput(p, "empty GDS file (0 bytes)")
     ly = db.Layout()
     try:
         ly.read(str(p))
     except RuntimeError as e:
-        raise BadInput(p, f"not a readable GDS file: {e}")
+        raise BadInput(p, f"not a readable GDS file: {str(e).splitlines()[0][:300]}")
+    if not list(ly.each_cell()):
+        raise BadInput(p, "GDS file holds no cell")
     return ly
 
 
@@ -224,13 +228,30 @@ def is_mask(layer: int, datatype: int) -> bool:
     return datatype not in (5, 16) and (layer, datatype) not in {(64, 59), (122, 16), (83, 44)}
 
 
-def geometry(path: Path, cell: str) -> Geometry:
+def geometry(path: Path, cell: str, sole_top: bool = False) -> Geometry:
+    """The cell `cell` of a GDS file; sole_top: the file's only top cell, as in a cell's own
+    GDS (the kit's one file holds every cell, some of them also placed in others)."""
     path = Path(path)
     ly = read_layout(str(path), path.stat().st_mtime if path.exists() else 0.0)
     c = ly.cell(cell)
+    if c is not None and not sole_top:
+        return _geometry_cached(ly, c.cell_index(), str(path))
+    tops = _tops(ly)
+    shown = ", ".join(tops[:5]) + (f" and {len(tops) - 5} more" if len(tops) > 5 else "")
     if c is None:
-        raise BadInput(path, f"no cell {cell!r} in the GDS")
+        raise BadInput(path, f"top cell {shown}, not {cell}: no cell {cell} in the file")
+    if sole_top and tops != [cell]:
+        raise BadInput(path, f"top cells {shown}: {cell} must be the only one")
     return _geometry_cached(ly, c.cell_index(), str(path))
+
+
+_TOPS: dict = {}
+
+
+def _tops(ly) -> list[str]:
+    if id(ly) not in _TOPS:
+        _TOPS[id(ly)] = sorted(c.name for c in ly.top_cells())
+    return _TOPS[id(ly)]
 
 
 _GEOM: dict = {}

@@ -22,6 +22,7 @@ import numpy as np
 
 from ..model import BadInput
 
+_LEAD = re.compile(r"(?:\s+|/\*.*?\*/|//[^\n]*)*", re.S)    # blanks and comments
 _CELL = re.compile(r'^[ \t]*cell[ \t]*\([ \t]*"?([^")\s]+)"?[ \t]*\)[ \t]*\{', re.M)
 
 # Liberty timing_type values that describe a delay arc (the rest are timing checks)
@@ -106,13 +107,21 @@ class LibertyFile:
         self.path = path
         self._text = text
         ms = list(_CELL.finditer(text))
-        if not ms and not re.search(r"^\s*library\s*\(", text, re.M):
-            raise BadInput(path, "not a Liberty file (no library group)")
+        head = _LEAD.match(text)
+        if not re.match(r"library\s*\(", text[head.end():]):
+            line = text.count("\n", 0, head.end()) + 1
+            raise BadInput(path, f"line {line}: not a Liberty file: it must start with its "
+                                 f"library group, not {text[head.end():].split(chr(10))[0][:40]!r}")
         self.header = text[:ms[0].start()] if ms else text
         self._slices = {}
+        self._first_line = {}           # cell -> the file's line its group starts on
+        line, at = 1, 0
         for k, m in enumerate(ms):
             end = ms[k + 1].start() if k + 1 < len(ms) else text.rstrip().rfind("}")
             self._slices[m.group(1)] = text[m.start():end]
+            line += text.count("\n", at, m.start())
+            at = m.start()
+            self._first_line[m.group(1)] = line
         self._cells: dict[str, LibCell] = {}
         self._templates = None
         self._header = None
@@ -250,12 +259,20 @@ class LibertyFile:
             lib["cells"].append(c)
         return lib
 
-    def _parse(self, text: str, what: str):
+    def _parse(self, text: str, what: str, first_line: int = 1, prefix: str = ""):
+        """liberty-parser on `prefix + text`, where text starts on the file's line
+        first_line; a parse error names that file line (see _error_line)."""
         from liberty.parser import parse_liberty
         try:
-            return parse_liberty(text)
+            return parse_liberty(prefix + text)
         except Exception as e:  # liberty-parser raises several types (lark, its own)
-            raise BadInput(self.path, f"Liberty parse error in {what}: {str(e).splitlines()[0][:300]}")
+            line = _error_line(prefix + text, e)
+            why = _ERR_PREFIX.sub("", str(e).splitlines()[0] if str(e) else type(e).__name__)[:300]
+            if line is None:
+                raise BadInput(self.path, f"Liberty parse error in {what}: {why}")
+            # a line of the prefix or past the text (a brace the text lacks): its last line
+            at = first_line + min(max(line - 1 - prefix.count("\n"), 0), text.count("\n"))
+            raise BadInput(self.path, f"line {at}: Liberty parse error in {what}: {why}")
 
     def cell(self, name: str, full: bool = False) -> LibCell:
         """A cell's pins and delay arcs; full: also its transition tables, internal_power and
@@ -265,7 +282,8 @@ class LibertyFile:
         if name not in self._slices:
             raise BadInput(self.path, f"no cell {name!r} in the Liberty file")
         text = self._slices[name].rstrip()
-        lib = self._parse("library (avlint_slice) {\n" + text + "\n}\n", f"cell {name}")
+        lib = self._parse(text + "\n}\n", f"cell {name}", self._first_line[name],
+                          prefix="library (avlint_slice) {\n")
         groups = lib.get_groups("cell")
         if len(groups) != 1:
             raise BadInput(self.path, f"cell {name}: group braces do not balance")
@@ -343,6 +361,30 @@ def _comment_lines(text: str, ind: str) -> list[str]:
     return []
 
 
+_ERR_PREFIX = re.compile(r"^Error on line \d+, position \d+: ")
+
+
+def _error_line(text: str, e: Exception) -> int | None:
+    """The 1-based line of `text` where liberty-parser stopped.  Its ExceptionWithLineNum
+    holds where its character iterator stood: line_num counts the newlines read (0-based)
+    and char_num the characters read since, so it points past the offending token, and past
+    a newline the lexer read ahead (printed as is, "Error on line N" is one line early, and
+    on a slice of the file it counts from the slice).  The offending token is the last one
+    read: the line of the last non-blank character before that point."""
+    ln, ch = getattr(e, "line_num", None), getattr(e, "char_num", None)
+    if ln is None or ch is None:
+        return None
+    at = 0
+    for _ in range(ln):
+        at = text.find("\n", at) + 1
+        if at == 0:
+            return None
+    at = min(at + ch, len(text))
+    while at > 0 and text[at - 1].isspace():
+        at -= 1
+    return text.count("\n", 0, max(at - 1, 0)) + 1
+
+
 def _first(g, name):
     gs = g.get_groups(name)
     return gs[0] if gs else None
@@ -355,6 +397,10 @@ def _read(path: str, mtime: float) -> LibertyFile:
         text = p.read_text()
     except FileNotFoundError:
         raise BadInput(p, "Liberty file not found")
+    except (OSError, UnicodeDecodeError) as e:
+        raise BadInput(p, f"unreadable Liberty file: {e}")
+    if not text.strip():
+        raise BadInput(p, "empty Liberty file")
     return LibertyFile(p, text)
 
 

@@ -18,8 +18,7 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
-import subprocess
+import subprocess  # noqa: F401  (tests count the tool runs through it)
 import tempfile
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -120,23 +119,25 @@ class VerilogFile:
         self._yosys()
 
     def _yosys(self):
-        yosys = shutil.which("yosys")
-        if not yosys:
-            raise BadInput(self.path, "yosys not found on PATH (needed to read specify blocks)")
+        from ..tools import yosys
+        from ..tools.magic import ToolError
         lines = _strip(self.text).split("\n")
         with tempfile.TemporaryDirectory(prefix="avlint-v-") as tmp:
             src, out = Path(tmp) / "in.v", Path(tmp) / "out.json"
             for _ in range(50):
                 src.write_text("\n".join(lines))
-                p = subprocess.run([yosys, "-q", "-p", f"read_verilog -specify -lib {src}; "
-                                    f"write_json {out}"], capture_output=True, text=True)
-                if p.returncode == 0:
+                try:
+                    rc, log = yosys.run(Path(tmp), "read", f"read_verilog -specify -lib {src.name}\n"
+                                                          f"write_json {out.name}\n")
+                except ToolError as e:
+                    raise BadInput(self.path, f"{e} (needed to read specify blocks)")
+                if rc == 0:
                     break
-                m = re.search(r"in\.v:(\d+): ERROR: (.*)", p.stdout + p.stderr)
+                m = re.search(r"in\.v:(\d+): ERROR: (.*)", log)
                 bad = self._module_at(int(m.group(1)) - 1) if m else None
                 if bad is None:
-                    raise BadInput(self.path, "Yosys: " + (p.stdout + p.stderr).strip()[-400:])
-                self.errors[bad] = f"Yosys: line {int(m.group(1))}: {m.group(2)}"
+                    raise BadInput(self.path, "Yosys read_verilog: " + yosys_error(log))
+                self.errors[bad] = f"Yosys read_verilog: line {int(m.group(1))}: {m.group(2)}"
                 a, b = self.spans[bad]
                 lines[a:b + 1] = [""] * (b - a + 1)
             else:
@@ -180,6 +181,12 @@ class VerilogFile:
         return self.modules[name]
 
 
+def yosys_error(log: str) -> str:
+    """Yosys's own words: its ERROR line, else the tail of its log."""
+    errs = [l.strip() for l in log.splitlines() if "ERROR:" in l]
+    return (errs[0] if errs else log.strip()[-400:])[:400]
+
+
 @lru_cache(maxsize=None)
 def _read(path: str, mtime: float) -> VerilogFile:
     p = Path(path)
@@ -187,6 +194,10 @@ def _read(path: str, mtime: float) -> VerilogFile:
         text = p.read_text()
     except FileNotFoundError:
         raise BadInput(p, "Verilog file not found")
+    except (OSError, UnicodeDecodeError) as e:
+        raise BadInput(p, f"unreadable Verilog file: {e}")
+    if not text.strip():
+        raise BadInput(p, "empty Verilog file")
     return VerilogFile(p, text)
 
 

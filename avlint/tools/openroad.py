@@ -50,12 +50,14 @@ def _marker_tail(marker: str, python: bool) -> str:
 
 
 def run(workdir: Path, name: str, body: str, *, python: bool = False,
-        collect: tuple[str, ...] = (), threads: int | None = None) -> Result:
+        collect: tuple[str, ...] = (), collect_all: bool = False,
+        threads: int | None = None) -> Result:
     """Run one script in `workdir`; returns the log and the collected `[ERROR id]` lines.
 
     `collect` lists error ids (e.g. "DRT-0073") that the caller reads from the log instead
-    of failing on; OpenROAD's command still fails at such an error, so a script that wants
-    to go on must catch it itself."""
+    of failing on (collect_all: every id, for a caller that judges them all itself);
+    OpenROAD's command still fails at such an error, so a script that wants to go on must
+    catch it itself."""
     exe = shutil.which("openroad")
     if not exe:
         raise ToolError("openroad not found on PATH")
@@ -79,7 +81,7 @@ def run(workdir: Path, name: str, body: str, *, python: bool = False,
     for line in log.splitlines():
         m = _ERROR.match(line.strip())
         if m:
-            (collected if m["id"] in collect else unexpected).append((m["id"], m["msg"]))
+            (collected if collect_all or m["id"] in collect else unexpected).append((m["id"], m["msg"]))
     done = marker.exists()
     if done:
         marker.unlink()
@@ -89,6 +91,68 @@ def run(workdir: Path, name: str, body: str, *, python: bool = False,
                f"exited with status {p.returncode}" if p.returncode else "did not finish")
         raise ToolError(f"openroad script {script} {why} (see {name}.log):\n{tail}")
     return Result(log=log, script=script, collected=collected)
+
+
+# --------------------------------------------------------------------------- view files as
+# OpenROAD reads them (avlint/readers/downstream.py)
+
+_MESSAGE = re.compile(r"^\[(?P<sev>WARNING|ERROR) (?P<id>[A-Z]+-\d+)\]\s*(?P<msg>.*)$")
+
+
+def read_views(workdir: Path, lefs=(), libs=(), name: str = "read_views") -> dict[str, list[tuple[str, str, str]]]:
+    """OpenROAD's own readers on view files: `read_lef` of each LEF in the order given (the
+    tech LEF first), then `read_liberty` of each Liberty file, each command caught so that
+    one bad file does not hide the next.  Returns {file as given: [(severity, id, message)]}
+    of every WARNING and ERROR OpenROAD printed while reading that file (a message's
+    continuation lines joined to it; a caught failure without an ERROR line becomes
+    ("ERROR", "TCL", its text)).  When OpenROAD dies reading a file (it segfaults on some
+    Liberty files), that file gets ("CRASH", "", how) and the files after it are read in a
+    new run.  The caller judges which of them are faults.  ToolError when OpenROAD cannot
+    be run at all."""
+    files = [("read_lef", str(p)) for p in lefs] + [("read_liberty", str(p)) for p in libs]
+    out: dict[str, list] = {p: [] for _, p in files}
+    start = 0
+    while start < len(files):
+        body = []
+        for k in range(start, len(files)):
+            cmd, p = files[k]
+            body += [f'puts "@@FILE {k}"',
+                     f'if {{[catch {{{cmd} {_tcl(p)}}} _m]}} {{ puts "@@FAIL {k} [string map {{"\\n" " "}} $_m]" }}']
+        run_name = f"{name}_{start}" if start else name
+        try:
+            log, crashed = run(workdir, run_name, "\n".join(body), collect_all=True).log, None
+        except ToolError as e:
+            logf = Path(workdir) / f"{run_name}.log"
+            if not logf.exists():
+                raise
+            log, crashed = logf.read_text(), str(e).splitlines()[0]
+        cur, last = None, None
+        for line in log.splitlines():
+            if line.startswith("@@FILE "):
+                cur, last = int(line.split()[1]), None
+                continue
+            if line.startswith("@@FAIL "):
+                idx, _, msg = line[len("@@FAIL "):].partition(" ")
+                p = files[int(idx)][1]
+                if not any(sev == "ERROR" for sev, _, _ in out[p]):
+                    out[p].append(["ERROR", "TCL", msg.strip()])
+                last = None
+                continue
+            m = _MESSAGE.match(line.strip())
+            if m and cur is not None:
+                last = [m["sev"], m["id"], m["msg"].strip()]
+                out[files[cur][1]].append(last)
+            elif last is not None and line.strip() and not line.startswith(("[", "@@", "Signal ", "Stack trace")):
+                last[2] += " " + line.strip()
+            else:
+                last = None
+        if crashed is None:
+            break
+        at = cur if cur is not None else start
+        how = re.sub(r"^openroad script \S+ | \(see \S+\)", "", crashed).rstrip(":")
+        out[files[at][1]].append(["CRASH", "", how])
+        start = at + 1
+    return {p: [tuple(x) for x in msgs] for p, msgs in out.items()}
 
 
 # --------------------------------------------------------------------------- Liberty as the
