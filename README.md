@@ -201,9 +201,25 @@ rise/fall bound from `docs/datasheet.toml`.  Exit 0 clean, 1 on any violation, 2
   crossing, the rule our cells are held to); LEF against layout; labels (every GDS text names a pin: a block's extraction
   makes a subcell's text a port; every pin has a pin-datatype shape under its label);
   Liberty against Verilog (pins, arcs, rise/fall ratio bound).
-- Parsers: KLayout (`klayout.db`) for GDS and LEF geometry, a LEF statement tokenizer for
-  SIZE/SITE/DIRECTION/USE, `liberty-parser` (PyPI) for Liberty, Yosys
-  (`read_verilog -specify`, `write_json`) for specify blocks, our .mag reader for ports.
+- Parsers, as strict as the tools that read the file downstream: KLayout (`klayout.db`) for
+  GDS and LEF geometry; our LEF statement reader (every statement ends in `;`, every
+  MACRO/PIN/PORT/OBS has its END); `liberty-parser` (PyPI) for Liberty, faults given at the
+  file's own line; Yosys (`read_verilog -specify`, `write_json`) for specify blocks; our .mag
+  reader (every line as Magic's reader takes it).  Our own cells' views are also read by the
+  tools that use them (`avlint/readers/downstream.py`): OpenROAD `read_lef` after the kit's
+  tech LEF and `read_liberty`, Yosys `read_slang`; what they reject is bad input.
+
+Bad input (a missing, empty, truncated or malformed view; an unknown cell; a GDS whose top
+cell is another) is exit 2 with the file and the fault named, before any check runs, and
+leaves no report behind.  The same holds for `avlint build/drc/lvs/lef`: each tool's own
+word counts (Magic's "format error", a cell that "couldn't be read", "nothing here to
+extract"; netgen's "Cannot find cell"; the KLayout deck's ERROR lines), each step runs in a
+folder emptied for it (`build/<cell>/{drc,lvs,lef}/`) and first removes its old record
+`build/<cell>/<N>_<step>.json`, so nothing stale stands in for a fresh result.  `avlint lef`
+and the Liberty writer refuse a result that lost a pin, its SIZE, its CLASS or a table, and
+replace the committed file only through a checked temporary file
+(`tests/test_13_bad_runs.py`, `tests/test_14_bad_views.py`: one test per row, each in a
+scratch copy of the library).
 
 Report JSON (one schema, `avlint/report.py`): per cell `{cell, ok, checks: [{check, ok, notes,
 violations: [{rule, message, value, where}]}]}`; `--json FILE` holds `{schema:
