@@ -1,13 +1,24 @@
-"""Post-extraction simulation against the Verilog model.
+"""Post-extraction simulation against the Verilog model, after a floating-node check.
 
     python -m avlint.equiv [CELL ...|all]
 
-One stimulus (a fixed pseudo-random bit pattern) runs through the cell's Verilog model in
-Icarus Verilog and through ngspice on the RC-extracted netlist at tt and ss (the input at
-the cell's stated swing).  The output is sampled at the end of every bit period: the two
-bit sequences must agree, and every analog sample must be at full rail (>= 90 % of VPWR
-for a 1, <= 10 % for a 0).  Sequential cells (kind flop/sync) will add a clock; today the
-combinational converters (kind converter) are compared bit period by bit period; the
+First the RC-extracted netlist itself (avlint/floating.py): a net no port reaches in DC
+(a gate driven only through capacitance) or a net touching one device terminal and
+nothing else fails the cell, named with its devices, and the cell is not simulated.  A
+simulation need not see these: a floating node settles where its capacitance and the
+first edges leave it.  Two connectivity damages that LVS catches left every sample of the
+bench below at the right rail at tt and ss (avsync2_1, measured): the only mcon of flop
+0's F1 CK gate removed (the master then holds a 0 while CLK is high as charge alone,
+through the bench's 10 ns high phases), and the p-row bar of flop 0's Q to flop 1's D cut
+(flop 1's TG1 an nfet alone, which passes a 1 short of the rail; its master still
+resolves it).
+
+Then one stimulus (a fixed pseudo-random bit pattern with both values, both edges and
+runs of one and two) goes through the cell's Verilog model in Icarus Verilog and through
+ngspice on the RC-extracted netlist at tt and ss (the input at the cell's stated swing).
+The output is sampled at the end of every bit period: the two bit sequences must agree,
+and every analog sample must be at full rail (>= 90 % of VPWR for a 1, <= 10 % for a 0).
+The combinational converters (kind converter) are compared bit period by bit period; the
 clocked cells (kind sync or flop) get a clock, a reset pulse where they have RESET_B, and D
 changing in the low phase of the clock; Q is sampled just before every rising edge, so
 the latency in cycles is checked too.
@@ -26,7 +37,7 @@ from pathlib import Path
 
 from . import CELLS, BUILD
 from .model import BadInput, read_toml
-from . import sim, flow
+from . import sim, flow, floating
 from .tools import ngspice
 from .tools.magic import ToolError
 
@@ -143,9 +154,10 @@ def _pwl(levels: list[float], times: list[float], edge: float) -> str:
 
 
 def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]],
-                 dswing: list[float | None] | None = None) -> str:
+                 dswing: list[float | None] | None = None, nets: dict | None = None) -> str:
     """cells: one bench instance each (a cell may repeat); dswing[i]: the D swing of
-    instance i (default: the cell's stated swing, or VPWR)."""
+    instance i (default: the cell's stated swing, or VPWR); nets: {cell: extracted
+    netlist} (default sim.pex(cell))."""
     cn = sim.corners()[corner]
     vdd = cn["vdd"]
     cfg = read_toml(sim.BENCHES / "convert.toml")
@@ -168,7 +180,7 @@ def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]],
     meas = []
     included = set()
     for i, cell in enumerate(cells):
-        net = sim.pex(cell)
+        net = (nets or {}).get(cell) or sim.pex(cell)
         info = sim.cell_info(cell)
         dsw = info.get("swing", {}).get(corner, vdd)  # a level-shifting D: its stated swing
         if dswing is not None and dswing[i] is not None:
@@ -190,7 +202,8 @@ def clocked_deck(corner: str, cells: list[str], stim: list[tuple[int, int]],
     return "\n".join(out) + "\n"
 
 
-def spice_deck(corner: str, cells: list[str], bits: list[int]) -> tuple[str, list[str]]:
+def spice_deck(corner: str, cells: list[str], bits: list[int],
+               nets: dict | None = None) -> tuple[str, list[str]]:
     cn = sim.corners()[corner]
     vdd = cn["vdd"]
     cfg = read_toml(sim.BENCHES / "convert.toml")
@@ -208,7 +221,7 @@ def spice_deck(corner: str, cells: list[str], bits: list[int]) -> tuple[str, lis
            f"Vu u 0 PWL({' '.join(pts)})", f"Vload vload 0 {vdd}"]
     meas = []
     for i, cell in enumerate(cells):
-        net = sim.pex(cell)
+        net = (nets or {}).get(cell) or sim.pex(cell)
         info = sim.cell_info(cell)
         sw = info["swing"][corner]
         ports = sim.subckt_ports(net, cell)
@@ -224,18 +237,19 @@ def spice_deck(corner: str, cells: list[str], bits: list[int]) -> tuple[str, lis
     return "\n".join(out) + "\n", cells
 
 
-def _corner(corner, cells, bits, clocked=None, below=()):
+def _corner(corner, cells, bits, clocked=None, below=(), nets=None, simdir=None):
     """One corner's deck: every cell at its stated swing; a clocked deck also holds each
     cell of `below` again, one sweep step below its stated D swing (instances
-    len(cells) ...)."""
+    len(cells) ...).  nets: {cell: extracted netlist}; the deck runs in simdir (default
+    build/sim)."""
     if clocked is None:
-        deck, _ = spice_deck(corner, cells, bits)
+        deck, _ = spice_deck(corner, cells, bits, nets)
         tag = "equiv"
     else:
         cfg = settings()
         sw = [None] * len(cells) + [sim.below_stated(c, corner, cfg) for c in below]
-        deck, tag = clocked_deck(corner, list(cells) + list(below), clocked, sw), "equiv_clocked"
-    r = ngspice.run(deck, BUILD / "sim", f"{tag}_{corner}")
+        deck, tag = clocked_deck(corner, list(cells) + list(below), clocked, sw, nets), "equiv_clocked"
+    r = ngspice.run(deck, simdir or BUILD / "sim", f"{tag}_{corner}")
     return corner, r
 
 
@@ -279,20 +293,45 @@ def compare(cell: str, vbits: list, analog: list[float], vdd: float, cfg: dict |
             "analog": [None if a is None else round(a, 6) for a in analog]}
 
 
-def run(cells: list[str]) -> dict:
-    """Every cell against its model at tt and ss: {cell: {corner: compare()}}.  A
-    level-shifting synchroniser (a clocked cell with a stated D swing) also runs, in the same
-    deck, one sweep step (benches/convert.toml swing_resolution_V) below its stated swing,
-    where it must disagree: {corner: {..., "below_stated": compare() with its "swing"}}."""
+def run(cells: list[str], dirs: dict | None = None, simulate_floating: bool = False) -> dict:
+    """Every cell against its model at tt and ss: {cell: {corner: compare()}}, each with
+    "floating" (floating.check's findings; a cell with any fails at every corner).  A cell
+    whose netlist has a floating net is not simulated (its analog answer is whatever the
+    float settled to; {corner: {"ok": False, "floating": [...], "simulated": False}})
+    unless simulate_floating.  A level-shifting synchroniser (a clocked cell with a stated D
+    swing) also runs, in the same deck, one sweep step (benches/convert.toml
+    swing_resolution_V) below its stated swing, where it must disagree: {corner: {...,
+    "below_stated": compare() with its "swing"}}.  dirs: {cell: build folder} for a cell
+    built elsewhere than build/<cell> (a damaged copy); its decks run in <folder>/sim and
+    its record goes to <folder>/6_equiv.json.
+
+    Each cell's netlist is extracted if stale, then copied into the decks' folder
+    (<sim>/nets/): the check and the decks read that one copy, so both judge the same
+    extraction even if the layout is rebuilt meanwhile, and no deck worker extracts."""
+    dirs = dict(dirs or {})
+    where = lambda c: Path(dirs[c]) if c in dirs else BUILD / c
+    simdir = where(next(c for c in cells if c in dirs)) / "sim" if dirs else BUILD / "sim"
     bits = pattern()
     cfg = settings()
+    out = {}
+    order = list(cells)
+    (simdir / "nets").mkdir(parents=True, exist_ok=True)
+    nets = {}
+    for c in cells:
+        nets[c] = simdir / "nets" / f"{c}.pex.spice"
+        shutil.copyfile(sim.pex(c, dirs.get(c)), nets[c])
+    floats = {c: floating.check_file(nets[c], c) for c in cells}
+    for c, found in floats.items():
+        if found and not simulate_floating:
+            out[c] = {corner: {"ok": False, "floating": found, "simulated": False}
+                      for corner in sim.CORNERS_SIM}
+    cells = [c for c in cells if c not in out]
     kinds = {c: sim.cell_info(c)["cell"]["kind"] for c in cells}
     conv = [c for c in cells if kinds[c] == "converter"]
     seq = [c for c in cells if kinds[c] in ("sync", "flop")]
-    out = {}
     jobs = []
     if conv:
-        vs = {c: verilog_samples(c, bits, BUILD / c / "equiv") for c in conv}
+        vs = {c: verilog_samples(c, bits, where(c) / "equiv") for c in conv}
         jobs.append((conv, vs, None, []))
     # clocked cells: one group with a reset pulse (cells with RESET_B), one without
     for reset, period in sorted({(bool(sim.cell_info(c)["cell"].get("reset")), clock_ns(c)) for c in seq}):
@@ -300,14 +339,13 @@ def run(cells: list[str]) -> dict:
                and clock_ns(c) == period]
         if grp:
             stim = clocked_stimulus(bits + [0, 0, 0], reset)
-            vs = {c: verilog_clocked(c, stim, BUILD / c / "equiv") for c in grp}
+            vs = {c: verilog_clocked(c, stim, where(c) / "equiv") for c in grp}
             jobs.append((grp, vs, stim, [c for c in grp if "swing" in sim.cell_info(c)]))
     for cells_, vs, stim, below in jobs:
-        for c in cells_:
-            sim.pex(c)
-        with ProcessPoolExecutor(max_workers=len(sim.CORNERS_SIM)) as ex:
-            res = dict(ex.map(_corner, sim.CORNERS_SIM, [cells_] * 2, [bits] * 2, [stim] * 2,
-                              [below] * 2))
+        k = len(sim.CORNERS_SIM)
+        with ProcessPoolExecutor(max_workers=k) as ex:
+            res = dict(ex.map(_corner, sim.CORNERS_SIM, [cells_] * k, [bits] * k, [stim] * k,
+                              [below] * k, [nets] * k, [simdir] * k))
         # the analog samples the deck measured (one per bit or cycle of its stimulus), not
         # as many as the model printed: a model run of another length must disagree
         n = len(bits) if stim is None else len(stim)
@@ -316,13 +354,17 @@ def run(cells: list[str]) -> dict:
             out[c] = {}
             for corner, r in res.items():
                 out[c][corner] = compare(c, vs[c], samples(r, i), sim.corners()[corner]["vdd"], cfg)
+                out[c][corner]["floating"] = floats[c]
+                out[c][corner]["simulated"] = True
+                out[c][corner]["ok"] = out[c][corner]["ok"] and not floats[c]
         for j, c in enumerate(below):
             for corner, r in res.items():
                 b = compare(c, vs[c], samples(r, len(cells_) + j), sim.corners()[corner]["vdd"], cfg)
                 b["swing"] = sim.below_stated(c, corner, cfg)
                 out[c][corner]["below_stated"] = b
-        for c in cells_:
-            (BUILD / c / "6_equiv.json").write_text(json.dumps(out[c], indent=1) + "\n")
+    out = {c: out[c] for c in order}
+    for c in out:
+        (where(c) / "6_equiv.json").write_text(json.dumps(out[c], indent=1) + "\n")
     return out
 
 
@@ -406,7 +448,15 @@ def main(argv=None) -> int:
     for c, by in out.items():
         for corner, r in by.items():
             bad += not r["ok"]
-            print(f"{c} {corner}: {'agree' if r['ok'] else 'DISAGREE at samples ' + str(r['mismatch'])} "
+            for v in r["floating"]:
+                print(f"{c} {corner}: {v['message']}")
+            if not r["simulated"]:
+                print(f"{c} {corner}: DISAGREE: floating net(s) in the extracted netlist "
+                      "(not simulated: a float settles where its capacitance leaves it)")
+                continue
+            verdict = "agree" if r["ok"] else \
+                "DISAGREE" + (f" at samples {r['mismatch']}" if r["mismatch"] else "")
+            print(f"{c} {corner}: {verdict} "
                   f"({r['compared']} of {len(r['verilog'])} samples compared; x in the model skipped)")
             b = r.get("below_stated")
             if b is not None:

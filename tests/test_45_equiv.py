@@ -8,14 +8,23 @@ gate must find them wrong; the level-shifting synchronisers one sweep step below
 stated D swing, in the same deck, which the gate must find wrong; and the gate at its limits
 on synthetic samples (a level at the rail threshold, a sample count at the minimum, a
 stimulus of another length).
+
+Before any sample, the extracted netlist's floating nets (avlint/floating.py): every cell
+has none, and two connectivity damages of avsync2_1 that LVS catches, whose simulation kept
+every sample at the right rail at tt and ss (measured when this check was built), must
+fail equivalence naming the floating net and its device; the check itself on hand-written
+netlists, each rule with cases that must fire and must not.
 """
 import shutil
 import tomllib
 
 import pytest
 
-from avlint import equiv, flow, sim
+from avlint import equiv, flow, floating, sim
+from avlint.model import BadInput
 from conftest import need_tool, need_kit
+from damage import connectivity as conn
+from layout.flop import T2
 
 CELLS = flow.all_cells()
 X = None          # the model's x (a flop before its first clock edges): not compared
@@ -85,6 +94,7 @@ def test_extracted_cell_agrees_with_verilog(cell, results):
         assert r["verilog"] == want, corner
         assert len(r["analog"]) == len(want), corner
         assert r["compared"] == sum(v is not None for v in want), corner
+        assert r["floating"] == [] and r["simulated"], corner
         assert r["ok"], (corner, r)
         assert equiv.compare(cell, want, r["analog"], VDD[corner], CFG)["ok"], corner
 
@@ -135,6 +145,125 @@ def test_gate_fails_the_extracted_synchroniser_against_a_short_model(corner, res
     r = equiv.compare("avsync2_1", bad_bits, analog, VDD[corner], CFG)
     assert not r["ok"]
     assert [k for k in r["mismatch"] if k != 1] == [2, 4, 5, 9, 10, 11, 12, 13]
+
+
+# ------------------------------------------- connectivity damages: floating nets (issue 11)
+
+DAMAGED = "avsync2_1"
+
+
+@pytest.fixture(scope="module")
+def damaged(tmp_path_factory):
+    """Both damaged copies of avsync2_1, built once (tests/damage/connectivity.py)."""
+    need_kit()
+    need_tool("magic")
+    out = tmp_path_factory.mktemp("connectivity")
+    return {k: conn.write_case(DAMAGED, k, out) for k in conn.DAMAGES}
+
+
+def test_each_damage_removes_one_shape_where_named():
+    """clock-mcon-removed takes one mcon off the CK line (met1 along T1, below T2);
+    wire-bar-cut one li1 bar in the p row (above T2); nothing else changes."""
+    for fn, layer, above in ((conn.clock_mcon_removed, "viali", False),
+                             (conn.wire_bar_cut, "locali", True)):
+        c = flow.generate(DAMAGED)
+        before = list(c.rects)
+        gone = fn(c)
+        assert [r for r in before if r not in c.rects] == [gone] and len(c.rects) == len(before) - 1
+        assert gone.layer == layer
+        assert (gone.y1 > T2) == above and (gone.y2 < T2) != above
+
+
+@pytest.mark.parametrize("damage", list(conn.DAMAGES))
+def test_connectivity_damage_fails_lvs(damage, damaged):
+    need_tool("netgen")
+    assert not flow.lvs(DAMAGED, damaged[damage])["match"]
+
+
+def _damaged_verdicts(damaged, damage):
+    out = equiv.run([DAMAGED], dirs={DAMAGED: damaged[damage]})
+    assert set(out) == {DAMAGED} and set(out[DAMAGED]) == set(VDD)
+    for corner, r in out[DAMAGED].items():
+        assert not r["ok"] and not r["simulated"], corner
+        (f,) = r["floating"]
+        assert f["net"] in f["message"] and f["rule"] in f["message"]
+        assert f["net"] not in sim.subckt_ports(sim.pex(DAMAGED, damaged[damage]), DAMAGED)
+        yield f
+
+
+def test_clock_gate_without_its_mcon_fails_equivalence(damaged):
+    """The gate that lost its mcon is flop 0's F1 n gate (CK), the clocked inverter's nfet
+    from the master node m (labelled f0_m) to its stack node: its poly and pad now reach
+    nothing.  Equivalence fails at tt and ss naming that one net (float.1: no DC path) and
+    that one gate, and no channel on it."""
+    for f in _damaged_verdicts(damaged, "clock-mcon-removed"):
+        assert f["rule"] == "float.1" and f["channels"] == []
+        (g,) = f["gates"]
+        assert g["model"] == "sky130_fd_pr__nfet_01v8" and g["g"] == f["net"]
+        assert "f0_m" in (g["d"], g["s"])
+        assert g["device"] in f["message"]
+
+
+def test_cut_flop_to_flop_bar_fails_equivalence(damaged):
+    """The p-row bar of flop 0's Q to flop 1's D is gone: flop 1's TG1 pfet keeps a
+    source/drain on a contact that reaches nothing.  Equivalence fails at tt and ss naming
+    that net (float.2: one device terminal and nothing else) and that pfet, no gate on it."""
+    for f in _damaged_verdicts(damaged, "wire-bar-cut"):
+        assert f["rule"] == "float.2" and f["gates"] == []
+        (ch,) = f["channels"]
+        assert ch["model"] == "sky130_fd_pr__pfet_01v8_hvt"
+        assert f["net"] in (ch["d"], ch["s"]) and ch["d"] != ch["s"]
+        assert ch["device"] in f["message"]
+
+
+# the check on hand-written netlists: an inverter A -> Y, and one line more
+INV = """* hand netlist
+.subckt t VGND VPWR VPB VNB A Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+{extra}
+.ends
+"""
+N, P = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+FLOAT_CASES = {
+    # name: (extra lines, [(rule, net)] expected)
+    "inverter": ("", []),
+    "gate through a resistor chain": (f"X2 Y B.t0 VGND VNB {N}\nR0 B.t0 B.n1 10\nR1 B.n1 A 5", []),
+    "gate on a piece of a port's net": (f"X2 Y A.t3 VGND VNB {N}", []),
+    "gate through a capacitor only": (f"X2 Y B VGND VNB {N}\nC0 B A 1f\nC1 B VPWR 1f",
+                                      [("float.1", "B")]),
+    "gate through a resistor to a capacitor": (f"X2 Y B.t0 VGND VNB {N}\nR0 B.t0 B 3\nC0 B A 1f",
+                                               [("float.1", "B")]),
+    "through an nfet held off": (f"X2 B VGND A VNB {N}\nX3 Y B VGND VNB {N}", [("float.1", "B")]),
+    "through an nfet held on": (f"X2 B VPWR A VNB {N}\nX3 Y B VGND VNB {N}", []),
+    "through a pfet held off": (f"X2 B VPWR A VPB {P}\nX3 Y B VGND VNB {N}", [("float.1", "B")]),
+    "through a pfet held on": (f"X2 B VGND A VPB {P}\nX3 Y B VGND VNB {N}", []),
+    "through a device that can turn on": (f"X2 B Y A VNB {N}\nX3 Y B VGND VNB {N}", []),
+    "a continued line": (f"X2 Y B VGND VNB\n+ {N} w=0.42", [("float.1", "B")]),
+    "source/drain to nowhere": (f"X2 Y A D2 VNB {N}", [("float.2", "D2")]),
+    "series stack node": (f"X2 Y A S1 VNB {N}\nX3 S1 A VGND VNB {N}", []),
+    "another device joins its terminals": (f"X2 Y B VGND VNB {N}\nD0 B VGND dio", []),
+}
+
+
+@pytest.mark.parametrize("case", list(FLOAT_CASES))
+def test_floating_check_on_hand_netlists(case, tmp_path):
+    extra, want = FLOAT_CASES[case]
+    f = tmp_path / "t.spice"
+    f.write_text(INV.format(extra=extra))
+    got = floating.check_file(f, "t")
+    assert [(v["rule"], v["net"]) for v in got] == want
+    for v in got:
+        assert v["message"].startswith(f"{v['rule']} : ") and v["net"] in v["message"]
+
+
+def test_floating_check_names_a_missing_subcircuit(tmp_path):
+    f = tmp_path / "t.spice"
+    f.write_text(INV.format(extra=""))
+    with pytest.raises(BadInput, match="no .subckt other"):
+        floating.check_file(f, "other")
+    with pytest.raises(BadInput, match="not found"):
+        floating.check_file(tmp_path / "none.spice", "t")
 
 
 # ---------------------------------------------------------------- the gate at its limits
