@@ -39,7 +39,7 @@ Installed with pip elsewhere, `cd my-library && avlint check` checks `my-library
 | `make lvs` | Magic extraction against `cells/<cell>/<cell>.cdl`, netgen with the kit's `sky130A_setup.tcl`; a property error, a port error or a failed match fails.  Helper subcircuits are named `<cell>__<helper>`, so all our CDL files read as one library (a test matches every cell against their concatenation) |
 | `make hier` | the block's LVS in miniature (`avlint/hier.py`, settings `benches/hier.toml`): two of every cell in abutted rows (N and FS, mirrored copies, kit taps), each signal pin routed in metal from an on-grid access point to channels, extracted hierarchically by Magic from our GDS and compared by netgen with all our CDL files and the kit's SPICE; Magic DRC of the top |
 | `make sim` | converters on their RC-extracted netlists at tt (25 C, 1.80 V) and ss (100 C, 1.60 V): full swing and stated swing convert, one sweep step (12.5 mV) below the stated swing does not (`benches/convert.toml`; levels judged in integer microvolts, delays in 0.1 ps) |
-| `make equiv` | every cell on its RC-extracted netlist against its Verilog model, tt and ss (clocked cells: latency and reset); the level-shifting synchronisers also one sweep step below their stated D swing, in the same deck, where they must disagree |
+| `make equiv` | every cell on its RC-extracted netlist against its Verilog model, tt and ss (clocked cells: latency and reset), after a check of that netlist for floating nodes (`avlint/floating.py`: float.1 a net with no DC path to a port through resistors and channels that can turn on, i.e. gates driven only through capacitance; float.2 a net touching one device terminal and nothing else), which fails the cell before any simulation; the level-shifting synchronisers also one sweep step below their stated D swing, in the same deck, where they must disagree |
 | `make lef` | `cells/<cell>/<cell>.lef` written by Magic (`lef write -toplayer`; a pin net that also runs on met1 keeps its li1 as the port) |
 | `make lib` | `cells/<cell>/<cell>__{tt_025C_1v80,ss_100C_1v60}.lib` by `avlint/charlib.py` for every cell (`LIBKINDS=converter` for the converters alone: 78 s on 2 cores here; the ten clocked cells took about 3 h on 8 cores, the level-shifting synchronisers' constraint bisections being the longest sessions; measured last on a loaded 8-core machine (`--jobs 8`), avsync3rn_1 with avlssync2rn_1 took 8368 s wall: avlssync2rn_1's constraint sessions 61-70 min each (4 per corner), its tables 55-61 min, avsync3rn_1's constraint sessions 13-17 min, its tables 41-44 min; `--reuse` reads back every session whose deck and log are unchanged, `--replay` rebuilds the files from the last run's logs without simulating) |
 | `make sta` | OpenSTA reads every Liberty file (any Warning fails) and times each cell between kit buffers |
