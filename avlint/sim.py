@@ -76,7 +76,7 @@ def convert_circuit(corner: str, cells: list[str], cfg: dict, dirs: dict | None 
            f".lib {ngspice.models()} {cn['lib']}",
            f".temp {cn['temp']}",
            ngspice.kit_subckt(cfg["load_cell"]),
-           f"Vu u 0 PWL(0 0 {t1}n 0 {t1 + e}n 1 {t2}n 1 {t2 + e}n 0 {tend}n 0)",
+           f"Vu u 0 dc 0 PWL(0 0 {t1}n 0 {t1 + e}n 1 {t2}n 1 {t2 + e}n 0 {tend}n 0)",
            f"Vload vload 0 {vdd}"]
     idx = {}
     for i, cell in enumerate(cells):
@@ -121,6 +121,7 @@ class ConvertSession:
         W = cfg["delay_limit_ns"]
         for cell, i in self.idx.items():
             self.s.cmd(f"alter e{i}a gain={swings.get(cell, 0.0):.4f}")
+        dc = self.static(swings)
         self.s.cmd(f"tran {cfg['step_ps']}p {tend}n 0 {cfg['step_ps']}p")
         k = self.runs
         self.runs += 1
@@ -132,8 +133,43 @@ class ConvertSession:
                 t1=t1, t1w=t1 + W, t2=t2, t2w=t2 + W).strip().splitlines()
         r = self.s.meas(lines)
         self.s.cmd("destroy all")
-        return {cell: judge(r, {"key": f"{self.idx[cell]}_{k}", "swing": sw}, self.vdd, cfg)
-                for cell, sw in swings.items()}
+        out = {}
+        for cell, sw in swings.items():
+            out[cell] = judge(r, {"key": f"{self.idx[cell]}_{k}", "swing": sw}, self.vdd, cfg)
+            out[cell].update(dc[cell])
+        return out
+
+    def static(self, swings: dict[str, float]) -> dict[str, dict]:
+        """The static current from VPWR in each input state as a DC figure: an operating
+        point with A at 0 and one with A at the run's swing, at gmin cfg["dc_gmin"] (the
+        transient runs at cfg["tran_gmin"]), each X level checked against the state the cell
+        must hold there (polarity: X follows A).  A state whose X is not at the conversion
+        mark gives no current (static_ok_* false).  i_static_{low,high}_nA, in nA from VPWR."""
+        cfg = self.cfg
+        self.s.cmd(f"option gmin={cfg['dc_gmin']:g}")
+        out = {cell: {} for cell in swings}
+        for st, u in (("low", 0), ("high", 1)):
+            self.s.cmd(f"alter vu dc={u}")
+            self.s.cmd("op")
+            names = []
+            for cell in swings:
+                i = self.idx[cell]
+                self.s.cmd(f"let dci{i} = i(v{i}dd)")
+                self.s.cmd(f"let dcx{i} = v(x{i})")
+                names += [f"dci{i}", f"dcx{i}"]
+            got = self.s.meas([f"print {n}" for n in names])
+            for cell in swings:
+                i = self.idx[cell]
+                vx = got.get(f"dcx{i}")
+                ok = at_rail(vx, st == "high", self.vdd, cfg)
+                out[cell][f"vx_static_{st}_V"] = None if vx is None else round(vx, 6)
+                out[cell][f"static_ok_{st}"] = bool(ok)
+                cur = got.get(f"dci{i}")
+                out[cell][f"i_static_{st}_nA"] = (float(f"{-cur * 1e9:.4g}") if ok and cur is not None
+                                                  else None)
+        self.s.cmd("alter vu dc=0")
+        self.s.cmd(f"option gmin={cfg['tran_gmin']:g}")
+        return out
 
 
 def _corner_job(corner, cells, dirs, tag, plan, args):
@@ -271,7 +307,7 @@ def judge(r: dict, m: dict, vdd: float, cfg: dict) -> dict:
     res = {"swing": m["swing"], "vh": g("vh"), "vl": g("vl"),
            "delay_rise_ns": _ns(g("d_r")), "delay_fall_ns": _ns(g("d_f")),
            "trans_rise_ns": _ns(g("t_r")), "trans_fall_ns": _ns(g("t_f")),
-           "i_static_high_nA": _na(g("ih")), "i_static_low_nA": _na(g("il"))}
+           "i_tran_high_nA": _na(g("ih")), "i_tran_low_nA": _na(g("il"))}
     ok = (at_rail(res["vh"], True, vdd, cfg) and at_rail(res["vl"], False, vdd, cfg)
           and within_delay(res["delay_rise_ns"], cfg) and within_delay(res["delay_fall_ns"], cfg))
     res["converts"] = bool(ok)
