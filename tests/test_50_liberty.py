@@ -586,8 +586,9 @@ def test_writer_rejects_misshapen_table():
 
 def test_write_atomic_leaves_no_temporary(tmp_path):
     p = tmp_path / "a.lib"
-    charlib.write_atomic(p, "library (a) {\n}\n")
-    charlib.write_atomic(p, "library (b) {\n}\n")
+    lib = lambda n: f'library ({n}) {{\n    cell ("x") {{\n        pin ("A") {{\n        }}\n    }}\n}}\n'
+    charlib.write_atomic(p, lib("a"))
+    charlib.write_atomic(p, lib("b"))
     assert p.read_text().startswith("library (b)")
     assert [x.name for x in tmp_path.iterdir()] == ["a.lib"]
 
