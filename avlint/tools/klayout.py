@@ -55,19 +55,12 @@ def drc(gds: Path, top: str, report: Path, threads: int = 2) -> dict:
 
 
 def read_gds(path: Path, cell: str):
-    """The GDS as klayout.db reads it, holding `cell` as a top cell; BadInput naming the
-    file when it is missing, empty, unreadable or its top cells are others."""
-    import klayout.db as db
+    """The GDS as klayout.db reads it (the one GDS reader, readers/gds.read_layout), holding
+    `cell` as a top cell; BadInput naming the file when it is missing, empty, unreadable or
+    its top cells are others."""
+    from ..readers.gds import read_layout
     path = Path(path)
-    if not path.is_file():
-        raise BadInput(path, "GDS not found")
-    if path.stat().st_size == 0:
-        raise BadInput(path, "empty GDS file")
-    ly = db.Layout()
-    try:
-        ly.read(str(path))
-    except RuntimeError as e:
-        raise BadInput(path, f"KLayout cannot read it: {str(e).split(' in Layout.read')[0]}")
+    ly = read_layout(str(path), path.stat().st_mtime if path.is_file() else 0.0)
     tops = sorted(c.name for c in ly.top_cells())
     if cell not in tops:
         held = "holds it below another cell" if ly.cell(cell) is not None else "holds no such cell"
